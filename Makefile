@@ -1,0 +1,52 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+SHELL := /bin/bash
+
+CELLS := ota lowpass_filter doublet load_cmfb offset_dac mixer_quad lo_buffer bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/dumtanh.toml
+BENCHES := gain im3 noise stability startup
+CORNER ?= tt
+DIE ?= 1
+
+.PHONY: all netlist test typ check corners trim headroom cputime model acpr datasheet clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt; plain ngspice decks need it back
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $<
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+
+test:
+	tclsh tests/all.tcl
+
+# every bench at the typical corner, then the table
+typ: netlist
+	for bench in $(BENCHES) trim; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+corners: netlist
+	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
+	  for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+
+trim: netlist
+	signoff sim $(CONFIG) trim --corner $(CORNER) --samples $(DIE)
+
+headroom: netlist
+	tclsh bench/headroom/run.tcl doc/headroom.rst
+
+check: netlist test
+	signoff run $(CONFIG)
+	tclsh bench/cputime.tcl build/signoff/dumtanh
+
+cputime:
+	tclsh bench/cputime.tcl build/signoff/dumtanh
+
+model acpr datasheet:
+	@echo "make $@: the behavioural model is not built yet (signoff/pending lists it)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,390 @@
+# Waveform measurements for the bench post scripts
+
+namespace eval measure {
+    variable pi [expr {acos(-1.0)}]
+}
+
+# Input checks
+
+proc measure::fail {message} {
+    return -code error -level 2 -errorcode [list MEASURE $message] $message
+}
+
+proc measure::is_finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    # NaN passes [string is double] but makes expr raise
+    if {[catch {expr {abs($value) < Inf}} finite]} {
+        return 0
+    }
+    return $finite
+}
+
+proc measure::number {value what} {
+    if {![is_finite $value]} {
+        fail "$what is not a finite number: \"$value\""
+    }
+    return [expr {double($value)}]
+}
+
+proc measure::numbers {values what} {
+    if {[catch {llength $values} count]} {
+        fail "$what is not a list"
+    }
+    if {$count == 0} {
+        fail "$what is empty"
+    }
+    set result {}
+    foreach value $values {
+        lappend result [number $value "a value of $what"]
+    }
+    return $result
+}
+
+proc measure::same_length {first second what} {
+    if {[llength $first] != [llength $second]} {
+        fail "$what have unequal lengths ([llength $first] and [llength $second])"
+    }
+}
+
+proc measure::increasing {times what} {
+    set previous [lindex $times 0]
+    foreach time [lrange $times 1 end] {
+        if {$time <= $previous} {
+            fail "$what not strictly increasing at $time"
+        }
+        set previous $time
+    }
+}
+
+# ngspice wrdata files
+
+proc measure::read_columns {path ncols} {
+    if {![string is integer -strict $ncols] || $ncols < 1} {
+        fail "column count must be a positive integer: \"$ncols\""
+    }
+    if {![file isfile $path]} {
+        fail "no data file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set columns [lrepeat $ncols {}]
+    set rows 0
+    set number 0
+    set first 1
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $ncols} {
+            fail "$path line $number: [llength $fields] fields, expected $ncols"
+        }
+
+        # A vector-name header may stand on the first line
+        if {$first} {
+            set first 0
+            set named 1
+            foreach field $fields {
+                if {[string is double -strict $field]} {
+                    set named 0
+                }
+            }
+            if {$named} {
+                continue
+            }
+        }
+
+        set index 0
+        foreach field $fields {
+            if {![is_finite $field]} {
+                fail "$path line $number: not a finite number: \"$field\""
+            }
+            lset columns $index end+1 [expr {double($field)}]
+            incr index
+        }
+        incr rows
+    }
+    if {$rows == 0} {
+        fail "$path holds no data"
+    }
+    return $columns
+}
+
+# Uniform resampling
+
+proc measure::resample {times values t0 t1 n} {
+    set times [numbers $times times]
+    set values [numbers $values values]
+    same_length $times $values "times and values"
+    if {[llength $times] < 2} {
+        fail "need at least two samples"
+    }
+    increasing $times "times are"
+    set t0 [number $t0 "window start"]
+    set t1 [number $t1 "window end"]
+    if {![string is integer -strict $n] || $n < 2} {
+        fail "point count must be an integer of at least 2: \"$n\""
+    }
+    if {$t1 <= $t0} {
+        fail "window end $t1 is not after its start $t0"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        fail "window $t0 .. $t1 lies outside the data [lindex $times 0] .. [lindex $times end]"
+    }
+
+    set step [expr {($t1 - $t0) / $n}]
+    set result {}
+    set index 0
+    set last [expr {[llength $times] - 2}]
+    for {set k 0} {$k < $n} {incr k} {
+        set time [expr {$t0 + $k * $step}]
+        while {$index < $last && [lindex $times $index+1] <= $time} {
+            incr index
+        }
+        set start_time [lindex $times $index]
+        set end_time [lindex $times $index+1]
+        set start_value [lindex $values $index]
+        set end_value [lindex $values $index+1]
+        set fraction [expr {($time - $start_time) / ($end_time - $start_time)}]
+        lappend result [expr {$start_value + ($end_value - $start_value) * $fraction}]
+    }
+    return $result
+}
+
+# Single-bin DFT
+
+proc measure::dft_bin {times values freq t0 t1 {n ""}} {
+    variable pi
+    set freq [number $freq frequency]
+    set t0 [number $t0 "window start"]
+    set t1 [number $t1 "window end"]
+    if {$freq <= 0} {
+        fail "frequency must be positive: $freq"
+    }
+    set cycles [expr {($t1 - $t0) * $freq}]
+    if {$cycles < 1.0 - 1e-9} {
+        fail "window $t0 .. $t1 holds [format %.3g $cycles] cycles of $freq Hz, fewer than one"
+    }
+    if {$n eq ""} {
+        set n [expr {max(1024, int(ceil(64 * $cycles - 1e-9)))}]
+    }
+    set samples [resample $times $values $t0 $t1 $n]
+
+    set step [expr {($t1 - $t0) / $n}]
+    set real 0.0
+    set imaginary 0.0
+    set k 0
+    foreach value $samples {
+        set angle [expr {2 * $pi * $freq * ($t0 + $k * $step)}]
+        set real [expr {$real + $value * cos($angle)}]
+        set imaginary [expr {$imaginary - $value * sin($angle)}]
+        incr k
+    }
+    set real [expr {2 * $real / $n}]
+    set imaginary [expr {2 * $imaginary / $n}]
+    set amplitude [expr {hypot($real, $imaginary)}]
+    set phase [expr {atan2($imaginary, $real) * 180 / $pi}]
+    return [list $amplitude $phase]
+}
+
+proc measure::tone_amplitudes {times values freqs t0 t1} {
+    set freqs [numbers $freqs frequencies]
+    set result {}
+    foreach freq $freqs {
+        lappend result [lindex [dft_bin $times $values $freq $t0 $t1] 0]
+    }
+    return $result
+}
+
+# Power and ratios
+
+proc measure::carrier_power {amplitude {rload 100}} {
+    set amplitude [number $amplitude amplitude]
+    set rload [number $rload "load resistance"]
+    if {$amplitude < 0} {
+        fail "amplitude is negative: $amplitude"
+    }
+    if {$rload <= 0} {
+        fail "load resistance must be positive: $rload"
+    }
+    return [expr {$amplitude * $amplitude / (2 * $rload)}]
+}
+
+proc measure::db_below {reference power} {
+    set reference [number $reference "reference power"]
+    set power [number $power power]
+    if {$reference <= 0 || $power <= 0} {
+        fail "powers must be positive: reference $reference, power $power"
+    }
+    return [expr {10 * log10($reference / $power)}]
+}
+
+proc measure::im3_dbc {f1_amp f2_amp low_amp high_amp} {
+    set f1_amp [number $f1_amp "first tone amplitude"]
+    set f2_amp [number $f2_amp "second tone amplitude"]
+    set low_amp [number $low_amp "lower product amplitude"]
+    set high_amp [number $high_amp "upper product amplitude"]
+    foreach amplitude [list $f1_amp $f2_amp $low_amp $high_amp] {
+        if {$amplitude <= 0} {
+            fail "tone and product amplitudes must be positive: $f1_amp $f2_amp $low_amp $high_amp"
+        }
+    }
+
+    # Each product against the tone beside it
+    set low [expr {20 * log10($low_amp / $f1_amp)}]
+    set high [expr {20 * log10($high_amp / $f2_amp)}]
+    return [expr {max($low, $high)}]
+}
+
+# Loop gain phase margin
+
+proc measure::loop_crossings {freqs re im} {
+    variable pi
+    set freqs [numbers $freqs frequencies]
+    set re [numbers $re "real parts"]
+    set im [numbers $im "imaginary parts"]
+    same_length $freqs $re "frequencies and real parts"
+    same_length $freqs $im "frequencies and imaginary parts"
+    if {[llength $freqs] < 2} {
+        fail "need at least two frequencies"
+    }
+    if {[lindex $freqs 0] <= 0} {
+        fail "frequencies must be positive"
+    }
+    increasing $freqs "frequencies are"
+
+    set logs {}
+    set phases {}
+    set previous ""
+    foreach x $re y $im {
+        set magnitude [expr {hypot($x, $y)}]
+        if {$magnitude == 0} {
+            fail "loop gain is zero at a point"
+        }
+        lappend logs [expr {log($magnitude)}]
+        set phase [expr {atan2($y, $x) * 180 / $pi}]
+        if {$previous ne ""} {
+            set phase [expr {$phase - 360 * round(($phase - $previous) / 360.0)}]
+        }
+        lappend phases $phase
+        set previous $phase
+    }
+    if {[lindex $logs 0] < 0} {
+        fail "loop gain is below 1 at the lowest frequency"
+    }
+    # A negative real part at low frequency means the injection has the wrong sign
+    if {[lindex $re 0] <= 0} {
+        fail "loop gain is not positive at the lowest frequency (phase [format %.1f [lindex $phases 0]] deg)"
+    }
+
+    set crossings {}
+    for {set k 0} {$k < [llength $freqs] - 1} {incr k} {
+        set start_log [lindex $logs $k]
+        set end_log [lindex $logs $k+1]
+        if {($start_log >= 0) == ($end_log >= 0)} {
+            continue
+        }
+        set fraction [expr {$start_log / ($start_log - $end_log)}]
+        set start_freq [lindex $freqs $k]
+        set end_freq [lindex $freqs $k+1]
+        set freq [expr {$start_freq * pow($end_freq / $start_freq, $fraction)}]
+        set start_phase [lindex $phases $k]
+        set end_phase [lindex $phases $k+1]
+        set phase [expr {$start_phase + ($end_phase - $start_phase) * $fraction}]
+        lappend crossings [list $freq [expr {180 + $phase}]]
+    }
+    if {[llength $crossings] == 0} {
+        fail "loop gain magnitude never crosses 1"
+    }
+    return $crossings
+}
+
+proc measure::phase_margin {freqs re im} {
+    set worst ""
+    foreach crossing [loop_crossings $freqs $re $im] {
+        set margin [lindex $crossing 1]
+        if {$worst eq "" || $margin < $worst} {
+            set worst $margin
+        }
+    }
+    return $worst
+}
+
+# Common-mode error
+
+proc measure::cm_error_mv {values target} {
+    set values [numbers $values "common-mode values"]
+    set target [number $target "common-mode target"]
+    set worst 0.0
+    foreach value $values {
+        set worst [expr {max($worst, abs($value - $target))}]
+    }
+    return [expr {1000 * $worst}]
+}
+
+proc measure::cm_error_worst_mv {pairs} {
+    if {[catch {llength $pairs} count] || $count == 0 || $count % 2} {
+        fail "expected pairs of values and target"
+    }
+    set worst ""
+    foreach {values target} $pairs {
+        set error [cm_error_mv $values $target]
+        if {$worst eq "" || $error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+# Settling time
+
+proc measure::settle_time {times values final tolerance from} {
+    set times [numbers $times times]
+    set values [numbers $values values]
+    same_length $times $values "times and values"
+    increasing $times "times are"
+    set final [number $final "final value"]
+    set tolerance [number $tolerance tolerance]
+    set from [number $from "start time"]
+    if {$tolerance <= 0} {
+        fail "tolerance must be positive: $tolerance"
+    }
+    if {$from < [lindex $times 0] || $from >= [lindex $times end]} {
+        fail "start time $from lies outside the data [lindex $times 0] .. [lindex $times end]"
+    }
+
+    # Last sample outside the band
+    set outside -1
+    for {set k [expr {[llength $values] - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $values $k] - $final) > $tolerance} {
+            set outside $k
+            break
+        }
+    }
+    if {$outside < 0} {
+        return 0.0
+    }
+    if {$outside == [llength $values] - 1} {
+        fail "signal never settles within $tolerance of $final (last value [lindex $values end])"
+    }
+
+    # Entry into the band
+    set start_time [lindex $times $outside]
+    set end_time [lindex $times $outside+1]
+    set start_value [lindex $values $outside]
+    set end_value [lindex $values $outside+1]
+    if {$start_value > $final} {
+        set edge [expr {$final + $tolerance}]
+    } else {
+        set edge [expr {$final - $tolerance}]
+    }
+    set fraction [expr {($start_value - $edge) / ($start_value - $end_value)}]
+    set settled [expr {$start_time + ($end_time - $start_time) * $fraction}]
+    return [expr {max(0.0, $settled - $from)}]
+}

@@ -1,0 +1,58 @@
+* dumtanh input-referred noise at 1 MHz, quad static, at trim codes 0, 32 and 63
+.include ../spice/dumtanh.spice
+.include ../build/xschem/lowpass_filter.spice
+.param code=32
+
+* supply
+vdd vdd 0 {vdd}
+
+* LO held static: LOP high, LON low
+vlop lop_s 0 {vdd}
+vlon lon_s 0 0
+rlop lop_s lop 50
+rlon lon_s lon 50
+
+* differential drive vd around VCM; source and load resistors are noiseless here
+vd d 0 dc 0 ac 1
+ecm cm 0 vcm 0 1
+einp inp_s cm d 0 0.5
+einn inn_s cm d 0 -0.5
+rinp inp_s inp 50 noisy=0
+rinn inn_s inn 50 noisy=0
+
+* trim code from the register file
+vt5 t5 0 {vdd*floor(code/32)}
+vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 t0 0 {vdd*(code-2*floor(code/2))}
+rt5 t5 trim5 1k
+rt4 t4 trim4 1k
+rt3 t3 trim3 1k
+rt2 t2 trim2 1k
+rt1 t1 trim1 1k
+rt0 t0 trim0 1k
+
+xdut inp inn vcm lop lon outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 dumtanh
+
+* next driver stage
+rload outp outn 100 noisy=0
+clp outp 0 0.25p
+cln outn 0 0.25p
+
+.noise v(outp,outn) vd lin 1 1e6 1e6
+.control
+set num_threads=1
+set sqrnoise = 0
+foreach c 0 32 63
+  alterparam code=$c
+  reset
+  run
+  let gain = onoise_spectrum[0] / inoise_spectrum[0]
+  let nv = inoise_spectrum[0] * 1e9
+  echo "$&nv $&gain" > noise_code$c.txt
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,23 @@
+source [file join [file dirname [info script]] .. lib measure.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set flo 2.4e9
+set level 0.2
+set stop [expr {100 / $flo}]
+
+# carrier of OUTP - OUTN over LO cycles 1 to 100
+lassign [measure::read_columns [file join $folder gain_out.dat] 4] time out - gate
+lassign [measure::dft_bin $time $out $flo 0 $stop] amplitude
+puts [format "conv_db = %.4f" [expr {20 * log10($amplitude / $level)}]]
+
+# supply power and common modes, averaged over the same window
+lassign [measure::read_columns [file join $folder gain_cm.dat] 10] time supply - qcm - vcmq - fcm - vcmf
+set current [measure::mean $time $supply 0 $stop]
+puts [format "power_mw = %.4f" [expr {-$current * $vdd * 1e3}]]
+set q [measure::mean $time $qcm 0 $stop]
+set qtarget [measure::mean $time $vcmq 0 $stop]
+puts [format "gm_cm_err_mv = %.3f" [measure::cm_error_mv [list $q] $qtarget]]
+set f [measure::mean $time $fcm 0 $stop]
+set ftarget [measure::mean $time $vcmf 0 $stop]
+puts [format "filter_cm_err_mv = %.3f" [measure::cm_error_mv [list $f] $ftarget]]

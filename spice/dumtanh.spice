@@ -1,0 +1,35 @@
+* dumtanh: in-phase transmit channel, baseband to 2.4 GHz
+
+.subckt dumtanh INP INN VCM LOP LON OUTP OUTN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+
+* references and bias currents
+xbias VCM VCMQ IBF1 IBF2 IBGM IBCM IBDAC VDD VSS bias
+
+* baseband low-pass
+xfilter INP INN FP FN VCM IBF1 IBF2 VDD VSS lowpass_filter
+
+* transconductor, fold and its load common-mode loop
+xgm FP FN DP DN QP QN VCTRL QCM IBGM VDD VSS doublet
+xcmfb QCM VCMQ VCTRL IBCM VDD VSS load_cmfb
+
+* offset trim at the doublet drains
+xdac DP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VCM IBDAC VDD VSS offset_dac
+
+* LO path; LOP high and LON low hold QP on OUTP and QN on OUTN
+xlop LON GP VDD VSS lo_buffer
+xlon LOP GN VDD VSS lo_buffer
+xquad QP QN GP GN OUTP OUTN VSS mixer_quad
+
+* estimated wire loads, from a floorplan with the quad beside the fold
+xwfp FP VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=1
+xwfn FN VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=1
+xwdp DP VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
+xwdn DN VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 m=1
+xwqp QP VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=1
+xwqn QN VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=1
+xwgp GP VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
+xwgn GN VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
+xwop OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+xwon OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+
+.ends dumtanh

@@ -1,0 +1,332 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench lib measure.tcl]
+set pi [expr {acos(-1.0)}]
+
+# Signal builders
+
+# Strictly increasing but uneven steps, from 0.2 to 1.8 of the mean step
+proc uneven_times {stop count} {
+    set times {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set position [expr {$k + 0.4 * sin(1.7 * $k)}]
+        if {$k == 0} {
+            set position 0.0
+        } elseif {$k == $count} {
+            set position $count
+        }
+        lappend times [expr {$stop * $position / $count}]
+    }
+    return $times
+}
+
+# Sum of cosines, each given as {amplitude frequency phase_deg}, plus an offset
+proc cosines {times offset components} {
+    set values {}
+    foreach time $times {
+        set value $offset
+        foreach component $components {
+            lassign $component amplitude freq phase
+            set value [expr {$value + $amplitude * cos(2 * $::pi * $freq * $time + $phase * $::pi / 180)}]
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# Loop gain T0 / product(1 + j f / pole) as real and imaginary lists
+proc pole_loop {dc poles freqs} {
+    set re {}
+    set im {}
+    foreach freq $freqs {
+        set x [expr {double($dc)}]
+        set y 0.0
+        foreach pole $poles {
+            # Divide by (1 + j f / pole)
+            set u [expr {$freq / double($pole)}]
+            set scale [expr {1 + $u * $u}]
+            lassign [list [expr {($x + $y * $u) / $scale}] [expr {($y - $x * $u) / $scale}]] x y
+        }
+        lappend re $x
+        lappend im $y
+    }
+    list $re $im
+}
+
+proc log_sweep {start stop per_decade} {
+    set freqs {}
+    set count [expr {int(round(log10($stop / $start) * $per_decade))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        lappend freqs [expr {$start * 10 ** (double($k) / $per_decade)}]
+    }
+    return $freqs
+}
+
+# Loop gain from magnitudes and phases in degrees
+proc polar_loop {magnitudes phases} {
+    set re {}
+    set im {}
+    foreach magnitude $magnitudes phase $phases {
+        lappend re [expr {$magnitude * cos($phase * $::pi / 180)}]
+        lappend im [expr {$magnitude * sin($phase * $::pi / 180)}]
+    }
+    list $re $im
+}
+
+proc fails {script} {
+    set status [catch {uplevel 1 $script} message options]
+    if {$status != 1} {
+        return "no error"
+    }
+    lindex [dict get $options -errorcode] 0
+}
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, expected $expected"
+}
+
+# read_columns
+
+test measure-read-1 "four columns of a two-vector wrdata file" -body {
+    measure::read_columns [file join $here cases wrdata_two_vectors.txt] 4
+} -result {{0.0 1e-9 2.5e-9 4e-9} {1.0 1.25 1.5 1.75} {0.0 1e-9 2.5e-9 4e-9} {-0.5 -0.25 0.0 0.25}}
+
+test measure-read-2 "a vector-name header is skipped" -body {
+    lindex [measure::read_columns [file join $here cases wrdata_header.txt] 4] 3
+} -result {0.4 0.39}
+
+test measure-read-3 "garbled, short, NaN, empty, blank and missing files fail" -body {
+    set results {}
+    foreach name {wrdata_garbled wrdata_short_row wrdata_nan wrdata_empty wrdata_blank no_such_file} {
+        lappend results [fails {measure::read_columns [file join $here cases $name.txt] 4}]
+    }
+    set results
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
+
+test measure-read-4 "a wrong column count fails" -body {
+    fails {measure::read_columns [file join $here cases wrdata_two_vectors.txt] 2}
+} -result MEASURE
+
+# resample
+
+test measure-resample-1 "uneven ramp onto four points, end excluded" -body {
+    measure::resample {0 0.5 2 3} {0 5 20 30} 0 2 4
+} -result {0.0 5.0 10.0 15.0}
+
+test measure-resample-2 "interpolation inside uneven steps" -body {
+    measure::resample {0 1 4} {10 20 -10} 0.5 3.5 3
+} -result {15.0 15.0 5.0}
+
+test measure-resample-3 "bad windows and inputs fail" -body {
+    list \
+        [fails {measure::resample {0 1 2} {0 1 2} -0.1 1 4}] \
+        [fails {measure::resample {0 1 2} {0 1 2} 0 2.1 4}] \
+        [fails {measure::resample {0 1 2} {0 1 2} 1 1 4}] \
+        [fails {measure::resample {0 1 2} {0 1 2} 0 2 1}] \
+        [fails {measure::resample {0 1 2} {0 1} 0 2 4}] \
+        [fails {measure::resample {0 2 1} {0 1 2} 0 1 4}] \
+        [fails {measure::resample {0 1 2} {0 abc 2} 0 2 4}] \
+        [fails {measure::resample {0 1 2} {0 nan 2} 0 2 4}] \
+        [fails {measure::resample {} {} 0 2 4}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
+
+# dft_bin
+
+test measure-dft-1 "cosine on an uneven grid, window not starting at zero" -body {
+    set times [uneven_times 1e-6 4000]
+    set values [cosines $times 0.5 {{0.3 10e6 40} {0.05 30e6 10}}]
+    lassign [measure::dft_bin $times $values 10e6 0.125e-6 0.925e-6] amplitude phase
+    list [near $amplitude 0.3 3e-4] [near $phase 40 0.1]
+} -result {ok ok}
+
+test measure-dft-2 "phase in the third quadrant keeps its sign" -body {
+    set times [uneven_times 1e-6 4000]
+    set values [cosines $times 0 {{1.2 10e6 -125}}]
+    lassign [measure::dft_bin $times $values 10e6 0.1e-6 0.9e-6] amplitude phase
+    list [near $amplitude 1.2 1.2e-3] [near $phase -125 0.1]
+} -result {ok ok}
+
+test measure-dft-3 "explicit point count" -body {
+    set times [uneven_times 1e-6 4000]
+    set values [cosines $times 0 {{0.7 5e6 90}}]
+    lassign [measure::dft_bin $times $values 5e6 0 0.8e-6 2000] amplitude phase
+    list [near $amplitude 0.7 7e-4] [near $phase 90 0.1]
+} -result {ok ok}
+
+test measure-dft-4 "under one cycle or outside the data fails" -body {
+    set times [uneven_times 1e-6 400]
+    set values [cosines $times 0 {{1 10e6 0}}]
+    list \
+        [fails {measure::dft_bin $times $values 10e6 0 0.05e-6}] \
+        [fails {measure::dft_bin $times $values 10e6 0.5e-6 1.1e-6}] \
+        [fails {measure::dft_bin $times $values 0 0 1e-6}] \
+        [fails {measure::dft_bin $times [lrange $values 1 end] 10e6 0 1e-6}]
+} -result {MEASURE MEASURE MEASURE MEASURE}
+
+# Two tones and their products
+
+test measure-tones-1 "unequal tones and products" -body {
+    set times [uneven_times 1.5e-6 12000]
+    set values [cosines $times 0.01 {{0.2 4e6 10} {0.1 6e6 -50} {0.0005 2e6 70} {0.004 8e6 -160}}]
+    set amplitudes [measure::tone_amplitudes $times $values {4e6 6e6 2e6 8e6} 0.5e-6 1.5e-6]
+    lassign $amplitudes f1 f2 low high
+    list [near $f1 0.2 2e-4] [near $f2 0.1 1e-4] [near $low 0.0005 5e-6] [near $high 0.004 4e-5] \
+        [near [measure::im3_dbc $f1 $f2 $low $high] -27.959 0.05]
+} -result {ok ok ok ok ok}
+
+test measure-im3-1 "lower product worse, each against its own tone" -body {
+    near [measure::im3_dbc 0.2 0.1 0.004 0.0005] -33.979 0.001
+} -result ok
+
+test measure-im3-2 "upper product worse, each against its own tone" -body {
+    near [measure::im3_dbc 0.2 0.1 0.0005 0.004] -27.959 0.001
+} -result ok
+
+test measure-im3-3 "zero, negative and garbled amplitudes fail" -body {
+    list \
+        [fails {measure::im3_dbc 0.2 0.1 0 0.004}] \
+        [fails {measure::im3_dbc 0.2 -0.1 0.001 0.004}] \
+        [fails {measure::im3_dbc 0.2 0.1 abc 0.004}] \
+        [fails {measure::im3_dbc 0.2 0.1 0.001}]
+} -result {MEASURE MEASURE MEASURE TCL}
+
+# Power figures
+
+test measure-power-1 "average power of a sinusoid" -body {
+    list [near [measure::carrier_power 0.1] 5e-5 1e-15] [near [measure::carrier_power 0.1 50] 1e-4 1e-15]
+} -result {ok ok}
+
+test measure-power-2 "bad amplitude or load fails" -body {
+    list [fails {measure::carrier_power abc}] [fails {measure::carrier_power -0.1}] \
+        [fails {measure::carrier_power 0.1 0}] [fails {measure::carrier_power nan}]
+} -result {MEASURE MEASURE MEASURE MEASURE}
+
+test measure-db-1 "ratio in both orders" -body {
+    list [near [measure::db_below 1e-3 1e-7] 40 1e-9] [near [measure::db_below 1e-7 1e-3] -40 1e-9]
+} -result {ok ok}
+
+test measure-db-2 "non-positive or garbled powers fail" -body {
+    list [fails {measure::db_below 1e-3 0}] [fails {measure::db_below -1e-3 1e-7}] \
+        [fails {measure::db_below 1e-3 ""}] [fails {measure::db_below inf 1e-7}]
+} -result {MEASURE MEASURE MEASURE MEASURE}
+
+# Phase margin
+
+test measure-pm-1 "first-order loop, DC gain 100, pole at 1 MHz" -body {
+    set freqs [log_sweep 1e3 1e10 40]
+    lassign [pole_loop 100 {1e6} $freqs] re im
+    lassign [lindex [measure::loop_crossings $freqs $re $im] 0] crossing margin
+    list [near $margin 90.573 0.05] [near [expr {$crossing / 99.995e6}] 1 0.005]
+} -result {ok ok}
+
+test measure-pm-7 "crossing interpolated in log frequency on a one-per-decade sweep" -body {
+    set freqs [log_sweep 1e3 1e10 1]
+    lassign [pole_loop 100 {3e5} $freqs] re im
+    lassign [lindex [measure::loop_crossings $freqs $re $im] 0] crossing margin
+    near [expr {$crossing / 29.9985e6}] 1 0.01
+} -result ok
+
+test measure-pm-2 "second-order loop, DC gain 1000, poles at 10 kHz and 5 MHz" -body {
+    set freqs [log_sweep 1e2 1e10 40]
+    lassign [pole_loop 1000 {1e4 5e6} $freqs] re im
+    near [measure::phase_margin $freqs $re $im] 38.760 0.1
+} -result ok
+
+test measure-pm-3 "phase past -180 degrees is unwrapped" -body {
+    set freqs [log_sweep 1e2 1e10 40]
+    lassign [pole_loop 1000 {1e5 1e6 1e6} $freqs] re im
+    near [measure::phase_margin $freqs $re $im] -64.058 0.3
+} -result ok
+
+test measure-pm-4 "three crossings, worst last" -body {
+    lassign [polar_loop {10 0.5 2 0.1} {-90 -100 -150 -170}] re im
+    near [measure::phase_margin {1 10 100 1000} $re $im] 25.372 0.001
+} -result ok
+
+test measure-pm-5 "three crossings, worst first" -body {
+    lassign [polar_loop {10 0.5 2 0.1} {-60 -175 -100 -100}] re im
+    near [measure::phase_margin {1 10 100 1000} $re $im] 31.609 0.001
+} -result ok
+
+test measure-pm-6 "no crossing, low start, inverted loop and garbled input fail" -body {
+    set freqs [log_sweep 1e3 1e10 10]
+    lassign [pole_loop 1e6 {1e9} $freqs] re_high im_high
+    lassign [pole_loop 0.5 {1e6} $freqs] re_low im_low
+    lassign [pole_loop -100 {1e6} $freqs] re_inverted im_inverted
+    lassign [pole_loop 100 {1e6} $freqs] re im
+    list \
+        [fails {measure::phase_margin $freqs $re_high $im_high}] \
+        [fails {measure::phase_margin $freqs $re_low $im_low}] \
+        [fails {measure::phase_margin $freqs $re_inverted $im_inverted}] \
+        [fails {measure::phase_margin $freqs [lrange $re 1 end] $im}] \
+        [fails {measure::phase_margin [lreverse $freqs] $re $im}] \
+        [fails {measure::phase_margin $freqs [lreplace $re 3 3 abc] $im}] \
+        [fails {measure::phase_margin {} {} {}}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
+
+# Common-mode error
+
+test measure-cm-1 "largest deviation on either side" -body {
+    list [near [measure::cm_error_mv {0.951 0.980 0.935} 0.95] 30 1e-9] \
+        [near [measure::cm_error_mv {0.951 0.965 0.905} 0.95] 45 1e-9]
+} -result {ok ok}
+
+test measure-cm-2 "worst of several signals, in both orders" -body {
+    list \
+        [near [measure::cm_error_worst_mv {{0.951 0.980 0.935} 0.95 {0.48 0.50 0.455} 0.49}] 35 1e-9] \
+        [near [measure::cm_error_worst_mv {{0.48 0.50 0.455} 0.49 {0.951 0.980 0.935} 0.95}] 35 1e-9] \
+        [near [measure::cm_error_worst_mv {{0.951 0.980 0.935} 0.95 {0.49 0.50 0.48} 0.49}] 30 1e-9] \
+        [near [measure::cm_error_worst_mv {{0.49 0.50 0.48} 0.49 {0.951 0.980 0.935} 0.95}] 30 1e-9]
+} -result {ok ok ok ok}
+
+test measure-cm-3 "empty, garbled and unpaired inputs fail" -body {
+    list \
+        [fails {measure::cm_error_mv {} 0.95}] \
+        [fails {measure::cm_error_mv {0.9 x} 0.95}] \
+        [fails {measure::cm_error_mv {0.9} nan}] \
+        [fails {measure::cm_error_worst_mv {{0.9 0.91} 0.95 {0.5}}}] \
+        [fails {measure::cm_error_worst_mv {}}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE}
+
+# Settling time
+
+test measure-settle-1 "exponential rise and fall" -body {
+    set times [uneven_times 10e-6 20000]
+    set rise {}
+    set fall {}
+    foreach time $times {
+        lappend rise [expr {1 - exp(-$time / 1e-6)}]
+        lappend fall [expr {1 + 0.5 * exp(-$time / 1e-6)}]
+    }
+    list [near [measure::settle_time $times $rise 1 0.01 0] 4.6052e-6 1e-9] \
+        [near [measure::settle_time $times $rise 1 0.01 1e-6] 3.6052e-6 1e-9] \
+        [near [measure::settle_time $times $fall 1 0.01 0] 3.9120e-6 1e-9]
+} -result {ok ok ok}
+
+test measure-settle-2 "last entry into the band from above and from below" -body {
+    list \
+        [near [measure::settle_time {0 1 2 3 4 5 6} {0 1.2 0.95 1.03 1.0 1.0 1.0} 1 0.02 0.5] 2.8333 1e-4] \
+        [near [measure::settle_time {0 1 2 3 4 5 6} {0 1.2 1.05 0.97 1.0 1.0 1.0} 1 0.02 0.5] 2.8333 1e-4] \
+        [near [measure::settle_time {0 1 2 3 4 5 6} {0 1.2 0.95 1.0 1.03 1.0 1.0} 1 0.02 0.5] 3.8333 1e-4]
+} -result {ok ok ok}
+
+test measure-settle-3 "already settled gives zero" -body {
+    measure::settle_time {0 1 2 3} {1.001 0.999 1.0 1.0} 1 0.01 1
+} -result 0.0
+
+test measure-settle-4 "unsettled, empty and garbled inputs fail" -body {
+    list \
+        [fails {measure::settle_time {0 1 2 3} {0 0.5 0.9 0.95} 1 0.01 0}] \
+        [fails {measure::settle_time {} {} 1 0.01 0}] \
+        [fails {measure::settle_time {0 1 2} {0 1 1} 1 0.01 5}] \
+        [fails {measure::settle_time {0 1 2} {0 1} 1 0.01 0}] \
+        [fails {measure::settle_time {0 1 2} {0 1 1} 1 0 0}] \
+        [fails {measure::settle_time {0 1 2} {0 nan 1} 1 0.01 0}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
+
+cleanupTests
