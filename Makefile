@@ -35,8 +35,10 @@ corners: netlist
 trim: netlist
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples $(DIE)
 
+# one call, since each signoff sim empties the bench's folder
 headroom: netlist
-	tclsh bench/headroom/run.tcl doc/headroom.rst
+	signoff sim $(CONFIG) headroom --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
+	tclsh bench/headroom/table.tcl doc/headroom.rst
 
 check: netlist test
 	signoff run $(CONFIG)

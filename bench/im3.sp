@@ -1,4 +1,4 @@
-* dumtanh baseband IM3, two 200 mV tones at 4 and 6 MHz, quad held static
+* dumtanh baseband IM3, two 200 mV tones at 4 and 6 MHz, quad held static, codes 0, 32 and 63
 .include ../spice/dumtanh.spice
 .include ../build/xschem/lowpass_filter.spice
 .param code=32
@@ -48,7 +48,13 @@ cln outn 0 0.25p
 .save v(outp) v(outn)
 .control
 set num_threads=1
-run
-wrdata im3_out.dat v(outp)-v(outn)
+foreach c 0 32 63
+  alterparam code=$c
+  reset
+  run
+  wrdata im3_code$c.dat v(outp)-v(outn)
+  destroy all
+end
+rusage cputime
 .endc
 .end

@@ -54,5 +54,6 @@ foreach c 0 32 63
   echo "$&nv $&gain" > noise_code$c.txt
   destroy all
 end
+rusage cputime
 .endc
 .end

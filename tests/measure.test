@@ -135,6 +135,55 @@ test measure-resample-3 "bad windows and inputs fail" -body {
         [fails {measure::resample {} {} 0 2 4}]
 } -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
 
+# mean
+
+test measure-mean-1 "ramp on an uneven grid, window edges inside steps" -body {
+    set times [uneven_times 1.0 37]
+    set values {}
+    foreach time $times {
+        lappend values [expr {3 * $time + 1}]
+    }
+    list [near [measure::mean $times $values 0.13 0.87] 2.5 1e-12] \
+        [near [measure::mean $times $values 0.2 0.5] 2.05 1e-12] \
+        [near [measure::mean $times $values 0 1] 2.5 1e-12]
+} -result {ok ok ok}
+
+test measure-mean-2 "trapezoid cut at both edges by interpolation" -body {
+    list [near [measure::mean {0 1 3 4} {0 2 2 0} 0.5 3.5] [expr {5.5 / 3}] 1e-12] \
+        [near [measure::mean {0 1 3 4} {0 2 2 0} 0.5 0.75] 1.25 1e-12] \
+        [near [measure::mean {0 1 3 4} {0 -2 -2 0} 3 4] -1 1e-12]
+} -result {ok ok ok}
+
+# Exact mean of a cosine of frequency freq over [t0, t1]
+proc cosine_mean {amplitude freq phase t0 t1} {
+    set start [expr {2 * $::pi * $freq * $t0 + $phase * $::pi / 180}]
+    set end [expr {2 * $::pi * $freq * $t1 + $phase * $::pi / 180}]
+    expr {$amplitude * (sin($end) - sin($start)) / (2 * $::pi * $freq * ($t1 - $t0))}
+}
+
+test measure-mean-3 "sine over whole periods leaves its offset, a part period does not" -body {
+    set times [uneven_times 1e-6 4000]
+    set values [cosines $times 0.7 {{0.3 10e6 23} {0.1 30e6 -70}}]
+    set part [expr {0.7 + [cosine_mean 0.3 10e6 23 0.15e-6 0.175e-6] + [cosine_mean 0.1 30e6 -70 0.15e-6 0.175e-6]}]
+    list [near [measure::mean $times $values 0.15e-6 0.45e-6] 0.7 1e-5] \
+        [near [measure::mean $times $values 0.15e-6 0.175e-6] $part 1e-4]
+} -result {ok ok}
+
+test measure-mean-4 "windows outside the data and garbled inputs fail" -body {
+    list \
+        [fails {measure::mean {0 1 2} {0 1 2} -0.1 1}] \
+        [fails {measure::mean {0 1 2} {0 1 2} 0 2.1}] \
+        [fails {measure::mean {0 1 2} {0 1 2} 1 1}] \
+        [fails {measure::mean {0 1 2} {0 1 2} 1.5 0.5}] \
+        [fails {measure::mean {0 1 2} {0 1} 0 2}] \
+        [fails {measure::mean {0 2 1} {0 1 2} 0 1}] \
+        [fails {measure::mean {0 1 2} {0 abc 2} 0 2}] \
+        [fails {measure::mean {0 1 2} {0 nan 2} 0 2}] \
+        [fails {measure::mean {0 1 2} {0 1 2} 0 x}] \
+        [fails {measure::mean {1} {1} 1 1}] \
+        [fails {measure::mean {} {} 0 1}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
+
 # dft_bin
 
 test measure-dft-1 "cosine on an uneven grid, window not starting at zero" -body {

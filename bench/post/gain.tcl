@@ -7,9 +7,13 @@ set level 0.2
 set stop [expr {100 / $flo}]
 
 # carrier of OUTP - OUTN over LO cycles 1 to 100
-lassign [measure::read_columns [file join $folder gain_out.dat] 4] time out - gate
+lassign [measure::read_columns [file join $folder gain_out.dat] 6] time out - gate_p - gate_n
 lassign [measure::dft_bin $time $out $flo 0 $stop] amplitude
 puts [format "conv_db = %.4f" [expr {20 * log10($amplitude / $level)}]]
+
+# time per LO cycle with both switch gates under half the supply
+set open [measure::both_below $time $gate_p $gate_n [expr {$vdd / 2}] 0 $stop]
+puts [format "open_ps = %.2f" [expr {$open / 100 * 1e12}]]
 
 # supply power and common modes, averaged over the same window
 lassign [measure::read_columns [file join $folder gain_cm.dat] 10] time supply - qcm - vcmq - fcm - vcmf

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed twice before design, by reading and hand calculation only. Each case below was
+worked through against the plan; the last column names the test or run that now covers it. Cases R1 to R13
+come from the first review and cases S1 to S5 from the second. Severity is that of the failing case had
+the plan been built unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - At slow_cold and full swing, with the quad on the doublet drains, the tail under the wide device
+       keeps about 40 mV and the wide input device enters triode at the positive peak. No input common
+       mode satisfies both, and the switches forbid a higher drain level.
+     - serious
+     - PMOS common-gate fold between D and Q with NMOS sinks at Q; VCMF one lvt VGS plus 0.3 V above
+       ground; margins checked at the full-swing instants.
+     - ``make headroom`` (doc/headroom.rst, five corners); ``im3`` at every corner
+   * - R2
+     - At slow_hot the filter resistors, ota1's noise gain and 10 mS OTAs give 32.8 nV/√Hz before 1/f
+       noise, over the 30 nV/√Hz row.
+     - serious
+     - R = 1.2 kΩ, larger OTA gm, every signal-path current source at least 4 µm long, budget made at
+       slow_hot.
+     - ``noise`` at every corner at 125 C
+   * - R3
+     - The noise bench read the output at the 100 Ω load, whose own noise then appeared as 5.9 nV/√Hz at
+       the input.
+     - moderate
+     - The load and the bench source resistors are noiseless in ``.noise``; the load's share is computed
+       apart.
+     - ``noise`` prints ``load_nv`` beside ``input_nv``
+   * - R4
+     - ota1's offset reaches the input 3.8 times, and a DAC unit current from the constant-gm core moves
+       the step by 36% at 125 C, so a 2σ die holds only 30 dB.
+     - serious
+     - DAC unit current from a scaled replica of the doublet, so the step follows Gm; large OTA input
+       devices; raw offset budget of 4.5 mV σ.
+     - ``trim`` prints the raw offset and ``dac_step_mv`` of every die and ``held_db`` on 15 dies; ``dac``
+       prints the step at every corner
+   * - R5
+     - IM3 shares add as amplitudes; the DC sweep cannot see the filter's distortion; an exact fit to
+       seven levels turns small amplitude errors into 1.6 dB of IM3.
+     - serious
+     - Amplitude-sum budget; least-squares fit over 11 levels; carrier phase against the LO in the same
+       run.
+     - Belongs to the model bench, which is not built yet (listed in signoff/pending)
+   * - R6
+     - With finite OTA gain the biquad loses 0.7 dB and a fifth of its corner; each OTA's own loop
+       crosses near 1 to 2 GHz on parasitics.
+     - moderate
+     - R and C set against the transistor ``.ac``; loss booked in the gain budget; explicit OTA output
+       capacitors.
+     - ``stability`` at every corner; ``f0_mhz`` belongs to the model bench (pending)
+   * - R7
+     - The trimmed carrier and the IM3 products lie below ngspice's default tolerance on nodes that carry
+       LO spikes.
+     - moderate
+     - reltol 1e-4, vntol 1 µV, 1 ps maximum step and uniform resampling in every carrier run.
+     - ``make reltol``: one tt die and ``im3`` at reltol 1e-4 and 1e-5
+   * - R8
+     - The DAC outputs shared a name with the channel inputs, so the two would have been one net and the
+       step 0.22 mV.
+     - moderate
+     - Inputs INP and INN; internal nets F, D, Q and G; the DAC sits at D.
+     - ``dac_step_mv`` about 0.95 mV at tt (``trim``, ``dac``)
+   * - R9
+     - The trim verified against its own fit: a −35 mV die, a 3 mV floor and a flat response all passed,
+       and a negative fitted floor raised a Tcl domain error.
+     - serious
+     - Fail on a vertex outside −0.5 to 63.5, on a fitted step 50% off, and unless the final code is 40 dB
+       below the converted level; a negative fitted floor is taken as zero.
+     - tests/trim.test with the cases beyond_range, flat_response, floor_3mv and negative_floor
+   * - R10
+     - A 100 mV input common-mode error and 0.8% resistor mismatch move the trimmed offset by 0.7 mV σ.
+     - moderate
+     - The VCM pin gives the input common mode; every bench drives INP and INN around it.
+     - Every bench deck
+   * - R11
+     - Inverters with a fan-out of 3 give slow edges at slow_cold, both switches are open for part of each
+       edge, and Q floats.
+     - moderate
+     - Edge target of 60 ps at slow_cold; the fold gives the switches about 0.25 V of overdrive.
+     - ``gain`` prints the gate edges and the open time at every corner
+   * - R12
+     - DAC INL of 0.1 code at the major carry, a null 0.55 code above 32 and a 0.1 code floor: the vertex
+       rounds to 33, which measures worse than 32, and a good die is rejected.
+     - moderate
+     - When the rounded vertex measures worse than the best spread code, its neighbours are measured and
+       the lowest measured code is kept.
+     - tests/cases rounding_review (the review's numbers: the vertex is 32.499 and rounds to 32 directly)
+       and rounding_inl (null at 32.57, the nearest case that reaches the neighbour search; returns 32)
+   * - R13
+     - The CI estimate left out the model bench, its fault's rerun and the DAC rows' trim executions.
+     - moderate
+     - The DAC rows share the trim dies; CPU time recorded per bench.
+     - ``.ci/run`` prints the CPU time of each bench (bench/cputime.tcl)
+   * - S1
+     - The noise row ran only at code 32, where the DAC's shared reference noise cancels. At an off-centre
+       code the reference noise appears many times and can add about 30 nV/√Hz at the input.
+     - serious
+     - Noise is taken at codes 0, 32 and 63 and the worst is the figure.
+     - ``noise`` prints each code and the worst as ``input_nv``
+   * - S2
+     - Constant-gm bias shrinks the fold sinks at cold while the signal current stays, so the fold device
+       cuts off at full swing, worse at end codes.
+     - serious
+     - Fold sinks raised to about 1.6 mA; the minimum fold current is in the headroom table; IM3 at codes 0,
+       32 and 63.
+     - ``make headroom`` (``fold_min_ua``); ``im3`` prints each code
+   * - S3
+     - A 1 µs supply ramp can start the bias core through the mirror capacitance even with a dead start-up
+       branch, so the start-up run proves nothing.
+     - moderate
+     - A second copy at full, steady supply starts with its core held at zero current and is released.
+     - ``startup`` prints both settling times and the worse as ``settle_us``
+   * - S4
+     - A replica of one doublet pair carries its built-in offset, so the DAC step drifts 17% over supply
+       and temperature.
+     - serious
+     - The replica holds both opposed pairs, so their offsets cancel.
+     - ``dac`` prints the step at every corner
+   * - S5
+     - VCMF cannot give both the doublet tails and the OTA outputs 100 mV of margin at slow_cold.
+     - moderate
+     - The OTA tops, cascodes and sinks are in the headroom table; the margin target is the same for all.
+     - ``make headroom``

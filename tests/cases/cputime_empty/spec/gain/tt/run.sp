@@ -1,0 +1,2 @@
+* gain run that never started
+.end

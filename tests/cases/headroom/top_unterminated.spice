@@ -1,0 +1,3 @@
+* no .ends
+.subckt dumtanh INP INN OUTP OUTN VDD VSS
+xa INP INN AP AN VDD VSS stage
