@@ -47,12 +47,12 @@ cln outn 0 0.25p
 * switch gate edges, 20 to 80%, in the tenth LO cycle
 .meas tran gate_rise_s trig v(xdut.gp) val='0.2*vdd' rise=10 targ v(xdut.gp) val='0.8*vdd' rise=10
 .meas tran gate_fall_s trig v(xdut.gp) val='0.8*vdd' fall=10 targ v(xdut.gp) val='0.2*vdd' fall=10
-.save v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.qp) v(xdut.qn) v(xdut.vcmq) v(vcm) v(xdut.fp) v(xdut.fn) i(vdd)
+.save v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.qp) v(xdut.qn) v(xdut.vcmq) v(vcm) v(xdut.fp) v(xdut.fn) vdd#branch
 .control
 set num_threads=1
 run
 wrdata gain_out.dat v(outp)-v(outn) v(xdut.gp) v(xdut.gn)
-wrdata gain_cm.dat i(vdd) (v(xdut.qp)+v(xdut.qn))/2 v(xdut.vcmq) (v(xdut.fp)+v(xdut.fn))/2 v(vcm)
+wrdata gain_cm.dat vdd#branch 0.5*(v(xdut.qp)+v(xdut.qn)) v(xdut.vcmq) 0.5*(v(xdut.fp)+v(xdut.fn)) v(vcm)
 rusage cputime
 .endc
 .end

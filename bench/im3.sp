@@ -52,7 +52,7 @@ foreach c 0 32 63
   alterparam code=$c
   reset
   run
-  wrdata im3_code$c.dat v(outp)-v(outn)
+  wrdata im3_code$c v(outp)-v(outn)
   destroy all
 end
 rusage cputime

@@ -49,9 +49,9 @@ foreach c 0 32 63
   alterparam code=$c
   reset
   run
-  let gain = onoise_spectrum[0] / inoise_spectrum[0]
-  let nv = inoise_spectrum[0] * 1e9
-  echo "$&nv $&gain" > noise_code$c.txt
+  let gain = onoise_spectrum / inoise_spectrum
+  let nv = inoise_spectrum * 1e9
+  echo "$&nv $&gain" > noise_code$c
   destroy all
 end
 rusage cputime

@@ -39,8 +39,8 @@ cln2 outn2 0 0.25p
 .control
 set num_threads=1
 run
-wrdata startup_ramp.dat v(xramp.xbias.rs) (v(xramp.fp)+v(xramp.fn))/2-v(vcm1) v(xramp.qcm)-v(xramp.vcmq)
-wrdata startup_held.dat v(xheld.xbias.rs) (v(xheld.fp)+v(xheld.fn))/2-v(vcm2) v(xheld.qcm)-v(xheld.vcmq)
+wrdata startup_ramp.dat v(xramp.xbias.rs) 0.5*(v(xramp.fp)+v(xramp.fn))-v(vcm1) v(xramp.qcm)-v(xramp.vcmq)
+wrdata startup_held.dat v(xheld.xbias.rs) 0.5*(v(xheld.fp)+v(xheld.fn))-v(vcm2) v(xheld.qcm)-v(xheld.vcmq)
 rusage cputime
 .endc
 .end

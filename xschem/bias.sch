@@ -101,12 +101,12 @@ C {lab_pin.sym} 800 370 0 0 {name=l56 lab=VCMF}
 C {lab_pin.sym} 800 430 0 0 {name=l57 lab=VX}
 C {lab_pin.sym} 780 400 0 0 {name=l58 lab=VSS}
 T {0.3 V at 20 uA} 840 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MV L=0.35 W=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MV L=0.25 W=5.3 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l59 lab=VX}
 C {lab_pin.sym} 1180 400 0 0 {name=l60 lab=VX}
 C {lab_pin.sym} 1220 430 0 0 {name=l61 lab=VSS}
 C {lab_pin.sym} 1220 400 0 0 {name=l62 lab=VSS}
-T {input device VGS replica} 1240 440 0 0 0.2 0.2 {}
+T {narrow input device density, 20 uA} 1240 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 400 0 0 {name=RQ1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 370 0 0 {name=l63 lab=QB1}
 C {lab_pin.sym} 1600 430 0 0 {name=l64 lab=VSS}

@@ -157,6 +157,99 @@ proc measure::resample {times values t0 t1 n} {
     return $result
 }
 
+# Time average
+
+proc measure::mean {times values t0 t1} {
+    set times [numbers $times times]
+    set values [numbers $values values]
+    same_length $times $values "times and values"
+    if {[llength $times] < 2} {
+        fail "need at least two samples"
+    }
+    increasing $times "times are"
+    set t0 [number $t0 "window start"]
+    set t1 [number $t1 "window end"]
+    if {$t1 <= $t0} {
+        fail "window end $t1 is not after its start $t0"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        fail "window $t0 .. $t1 lies outside the data [lindex $times 0] .. [lindex $times end]"
+    }
+
+    # Trapezoids, the edge segments cut at the window
+    set area 0.0
+    for {set k 0} {$k < [llength $times] - 1} {incr k} {
+        set start_time [lindex $times $k]
+        set end_time [lindex $times $k+1]
+        if {$end_time <= $t0 || $start_time >= $t1} {
+            continue
+        }
+        set start_value [lindex $values $k]
+        set slope [expr {([lindex $values $k+1] - $start_value) / ($end_time - $start_time)}]
+        set left [expr {max($start_time, $t0)}]
+        set right [expr {min($end_time, $t1)}]
+        set left_value [expr {$start_value + $slope * ($left - $start_time)}]
+        set right_value [expr {$start_value + $slope * ($right - $start_time)}]
+        set area [expr {$area + 0.5 * ($left_value + $right_value) * ($right - $left)}]
+    }
+    return [expr {$area / ($t1 - $t0)}]
+}
+
+# Time both signals spend below a threshold
+
+proc measure::both_below {times a b threshold t0 t1} {
+    set times [numbers $times times]
+    set a [numbers $a "first signal"]
+    set b [numbers $b "second signal"]
+    same_length $times $a "times and first signal"
+    same_length $times $b "times and second signal"
+    if {[llength $times] < 2} {
+        fail "need at least two samples"
+    }
+    increasing $times "times are"
+    set threshold [number $threshold threshold]
+    set t0 [number $t0 "window start"]
+    set t1 [number $t1 "window end"]
+    if {$t1 <= $t0} {
+        fail "window end $t1 is not after its start $t0"
+    }
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
+        fail "window $t0 .. $t1 lies outside the data [lindex $times 0] .. [lindex $times end]"
+    }
+
+    # Each signal is linear over a step, so each is below the threshold on one interval of it
+    set total 0.0
+    for {set k 0} {$k < [llength $times] - 1} {incr k} {
+        set start_time [lindex $times $k]
+        set end_time [lindex $times $k+1]
+        if {$end_time <= $t0 || $start_time >= $t1} {
+            continue
+        }
+        set low [expr {max($start_time, $t0)}]
+        set high [expr {min($end_time, $t1)}]
+        foreach signal [list $a $b] {
+            set start_value [lindex $signal $k]
+            set slope [expr {([lindex $signal $k+1] - $start_value) / ($end_time - $start_time)}]
+            if {$slope == 0} {
+                if {$start_value >= $threshold} {
+                    set high $low
+                }
+                continue
+            }
+            set crossing [expr {$start_time + ($threshold - $start_value) / $slope}]
+            if {$slope > 0} {
+                set high [expr {min($high, $crossing)}]
+            } else {
+                set low [expr {max($low, $crossing)}]
+            }
+        }
+        if {$high > $low} {
+            set total [expr {$total + $high - $low}]
+        }
+    }
+    return $total
+}
+
 # Single-bin DFT
 
 proc measure::dft_bin {times values freq t0 t1 {n ""}} {
@@ -387,4 +480,63 @@ proc measure::settle_time {times values final tolerance from} {
     set fraction [expr {($start_value - $edge) / ($start_value - $end_value)}]
     set settled [expr {$start_time + ($end_time - $start_time) * $fraction}]
     return [expr {max(0.0, $settled - $from)}]
+}
+
+# Input-referred DAC step
+
+proc measure::dac_step {gain_points code_points} {
+    if {[catch {llength $gain_points} count] || $count % 2} {
+        fail "gain points must be pairs of input level and output"
+    }
+    if {[catch {llength $code_points} count] || $count % 2} {
+        fail "code points must be pairs of code and output"
+    }
+
+    # DC gain, least-squares slope of output against input
+    set levels {}
+    set outputs {}
+    foreach {level output} $gain_points {
+        lappend levels [number $level "input level"]
+        lappend outputs [number $output "output at input level $level"]
+    }
+    if {[llength [lsort -real -unique $levels]] < 2} {
+        fail "need at least two distinct input levels, got [llength $levels] points"
+    }
+    set level_mean [expr {[tcl::mathop::+ {*}$levels] / [llength $levels]}]
+    set output_mean [expr {[tcl::mathop::+ {*}$outputs] / [llength $outputs]}]
+    set covariance 0.0
+    set variance 0.0
+    foreach level $levels output $outputs {
+        set covariance [expr {$covariance + ($level - $level_mean) * ($output - $output_mean)}]
+        set variance [expr {$variance + ($level - $level_mean) ** 2}]
+    }
+    set gain [expr {$covariance / $variance}]
+    if {$gain == 0} {
+        fail "the DC gain is zero"
+    }
+
+    # Outputs at the end and reset codes, keys compared as numbers
+    set found [dict create]
+    foreach {code output} $code_points {
+        set code [number $code code]
+        set output [number $output "output at code $code"]
+        foreach wanted {0 32 63} {
+            if {$code == $wanted} {
+                if {[dict exists $found $wanted]} {
+                    fail "code $wanted is given twice"
+                }
+                dict set found $wanted $output
+            }
+        }
+    }
+    foreach wanted {0 32 63} {
+        if {![dict exists $found $wanted]} {
+            fail "no output at code $wanted"
+        }
+    }
+
+    # An inverting channel still has a positive range; the offset keeps the input's sign
+    set range [expr {abs([dict get $found 63] - [dict get $found 0]) / abs($gain) * 1000}]
+    set offset [expr {[dict get $found 32] / $gain * 1000}]
+    return [list [expr {$range / 63}] $range $offset]
 }

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] .. lib measure.tcl]
 # input-referred noise at codes 0, 32 and 63; the worst is the figure
 set worst {}
 foreach code {0 32 63} {
-    set path [file join $env(SIGNOFF_DIR) noise_code$code.txt]
+    set path [file join $env(SIGNOFF_DIR) noise_code$code]
     lassign [measure::read_columns $path 2] noise gain
     set noise [lindex $noise 0]
     set gain [lindex $gain 0]

@@ -3,6 +3,12 @@ source [file join [file dirname [info script]] .. lib measure.tcl]
 source [file join [file dirname [info script]] .. .. trim trim.tcl]
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+
+# optional reltol override for the tolerance check
+if {[info exists env(DUMTANH_RELTOL)] && !([string is double -strict $env(DUMTANH_RELTOL)] && $env(DUMTANH_RELTOL) > 0)} {
+    puts stderr "trim bench: DUMTANH_RELTOL is not a positive number: \"$env(DUMTANH_RELTOL)\""
+    exit 1
+}
 set folder $env(SIGNOFF_DIR)
 set flo 2.4e9
 set level 0.2
@@ -18,10 +24,16 @@ proc carrier {name code vin vdd temp} {
         if {[string trim $line] eq ".end"} continue
         lappend body [regsub {^\.include \.\./} $line ".include $root/"]
     }
-    set text [join [list "* trim run $name" \
+    set lines [list "* trim run $name" \
         ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
         {*}$body \
-        ".param code=$code vin=$vin vdd=$vdd" ".temp $temp" ".end"] \n]
+        ".param code=$code vin=$vin vdd=$vdd" ".temp $temp"]
+
+    # the override comes last, since ngspice keeps the last value of an option
+    if {[info exists env(DUMTANH_RELTOL)]} {
+        lappend lines ".options reltol=$env(DUMTANH_RELTOL)"
+    }
+    set text [join [list {*}$lines ".end"] \n]
     set run [file join $folder $name]
     file mkdir $run
     set channel [open [file join $run run.sp] w]
