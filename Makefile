@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dumtanh.toml
 BENCHES := gain im3 noise stability startup
 CORNER ?= tt
-DIE ?= 1
+DIE ?= 2
 
 .PHONY: all netlist test typ check corners trim headroom cputime model acpr datasheet clean
 all: netlist

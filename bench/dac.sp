@@ -60,6 +60,6 @@ foreach c 0 32 63
   echo "code $c $&vout" >> dac_points.txt
   destroy all
 end
-rusage cputime
+rusage all
 .endc
 .end

@@ -53,6 +53,6 @@ set num_threads=1
 run
 wrdata gain_out.dat v(outp)-v(outn) v(xdut.gp) v(xdut.gn)
 wrdata gain_cm.dat vdd#branch 0.5*(v(xdut.qp)+v(xdut.qn)) v(xdut.vcmq) 0.5*(v(xdut.fp)+v(xdut.fn)) v(vcm)
-rusage cputime
+rusage all
 .endc
 .end

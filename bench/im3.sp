@@ -55,6 +55,6 @@ foreach c 0 32 63
   wrdata im3_code$c v(outp)-v(outn)
   destroy all
 end
-rusage cputime
+rusage all
 .endc
 .end

@@ -54,6 +54,6 @@ foreach c 0 32 63
   echo "$&nv $&gain" > noise_code$c
   destroy all
 end
-rusage cputime
+rusage all
 .endc
 .end

@@ -41,6 +41,6 @@ set num_threads=1
 run
 wrdata startup_ramp.dat v(xramp.xbias.rs) 0.5*(v(xramp.fp)+v(xramp.fn))-v(vcm1) v(xramp.qcm)-v(xramp.vcmq)
 wrdata startup_held.dat v(xheld.xbias.rs) 0.5*(v(xheld.fp)+v(xheld.fn))-v(vcm2) v(xheld.qcm)-v(xheld.vcmq)
-rusage cputime
+rusage all
 .endc
 .end

@@ -184,6 +184,88 @@ test measure-mean-4 "windows outside the data and garbled inputs fail" -body {
         [fails {measure::mean {} {} 0 1}]
 } -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
 
+# both_below
+
+# Trapezoid clock from 0 to 1.8 V: falls at start, stays low for low, rises, and repeats every period
+proc trapezoid_clock {times period start edge low} {
+    set values {}
+    foreach time $times {
+        set phase [expr {fmod($time - $start + 10 * $period, $period)}]
+        if {$phase < $edge} {
+            lappend values [expr {1.8 * (1 - $phase / $edge)}]
+        } elseif {$phase < $edge + $low} {
+            lappend values 0.0
+        } elseif {$phase < 2 * $edge + $low} {
+            lappend values [expr {1.8 * ($phase - $edge - $low) / $edge}]
+        } else {
+            lappend values 1.8
+        }
+    }
+    return $values
+}
+
+# Uneven grid over four 400 ps periods holding every corner of both clocks, none of their crossings
+proc clock_times {} {
+    set times [uneven_times 1.6e-9 317]
+    for {set k 0} {$k < 4} {incr k} {
+        foreach corner {100 130 150 180 280 300 330 350} {
+            lappend times [expr {($k * 400 + $corner) * 1e-12}]
+        }
+    }
+    lsort -real -unique $times
+}
+
+# First clock below 0.9 V over 125 .. 325 ps, second over 305 .. 555 ps: both at 125 .. 155 and 305 .. 325
+test measure-below-1 "two clocks on an uneven grid, window edges inside an open time" -body {
+    set times [clock_times]
+    set first [trapezoid_clock $times 400e-12 100e-12 50e-12 150e-12]
+    set second [trapezoid_clock $times 400e-12 280e-12 50e-12 200e-12]
+    list [near [measure::both_below $times $first $second 0.9 140e-12 1510e-12] 170e-12 1e-18] \
+        [near [measure::both_below $times $first $second 0.9 0 1.6e-9] 200e-12 1e-18] \
+        [near [measure::both_below $times $first $second 0.9 130e-12 150e-12] 20e-12 1e-18] \
+        [near [measure::both_below $times $first $second 0.9 160e-12 300e-12] 0 1e-18]
+} -result {ok ok ok ok}
+
+test measure-below-2 "either order of the signals" -body {
+    set times [clock_times]
+    set first [trapezoid_clock $times 400e-12 100e-12 50e-12 150e-12]
+    set second [trapezoid_clock $times 400e-12 280e-12 50e-12 200e-12]
+    list [near [measure::both_below $times $second $first 0.9 140e-12 1510e-12] 170e-12 1e-18] \
+        [near [measure::both_below $times $second $first 0.9 1.21e-9 1.52e-9] 45e-12 1e-18]
+} -result {ok ok}
+
+test measure-below-3 "another threshold moves every crossing" -body {
+    set times [clock_times]
+    set first [trapezoid_clock $times 400e-12 100e-12 50e-12 150e-12]
+    set second [trapezoid_clock $times 400e-12 280e-12 50e-12 200e-12]
+    # At 0.45 V: first below over 137.5 .. 312.5 ps, second over 317.5 .. 542.5 ps; both at 137.5 .. 142.5
+    near [measure::both_below $times $first $second 0.45 0 1.6e-9] 20e-12 1e-18
+} -result ok
+
+test measure-below-4 "clocks that never open together give zero" -body {
+    set times [clock_times]
+    set first [trapezoid_clock $times 400e-12 100e-12 50e-12 150e-12]
+    # Below 0.9 V over 335 .. 515 ps only, while the first is high
+    set second [trapezoid_clock $times 400e-12 310e-12 50e-12 130e-12]
+    list [measure::both_below $times $first $second 0.9 0 1.6e-9] \
+        [measure::both_below $times $second $first 0.9 0 1.6e-9]
+} -result {0.0 0.0}
+
+test measure-below-5 "garbled, unequal, missing and outside inputs fail" -body {
+    list \
+        [fails {measure::both_below {0 1 2} {0 0 0} {0 0} 0.9 0 2}] \
+        [fails {measure::both_below {0 1 2} {0 0} {0 0 0} 0.9 0 2}] \
+        [fails {measure::both_below {0 1 2} {0 abc 0} {0 0 0} 0.9 0 2}] \
+        [fails {measure::both_below {0 1 2} {0 0 0} {0 nan 0} 0.9 0 2}] \
+        [fails {measure::both_below {0 1 2} {0 0 0} {0 0 0} x 0 2}] \
+        [fails {measure::both_below {0 2 1} {0 0 0} {0 0 0} 0.9 0 1}] \
+        [fails {measure::both_below {0 1 2} {0 0 0} {0 0 0} 0.9 -1 2}] \
+        [fails {measure::both_below {0 1 2} {0 0 0} {0 0 0} 0.9 0 3}] \
+        [fails {measure::both_below {0 1 2} {0 0 0} {0 0 0} 0.9 1 1}] \
+        [fails {measure::both_below {1} {0} {0} 0.9 1 1}] \
+        [fails {measure::both_below {} {} {} 0.9 0 1}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
+
 # dft_bin
 
 test measure-dft-1 "cosine on an uneven grid, window not starting at zero" -body {
@@ -377,5 +459,58 @@ test measure-settle-4 "unsettled, empty and garbled inputs fail" -body {
         [fails {measure::settle_time {0 1 2} {0 1 1} 1 0 0}] \
         [fails {measure::settle_time {0 1 2} {0 nan 1} 1 0.01 0}]
 } -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
+
+# DAC step
+
+# Gain 1.5 exactly by least squares; the two end points alone give 1.495
+set dac_gain {-0.2 -0.295 -0.1 -0.148 0.1 0.156 0.2 0.303}
+
+# 0.95 mV per code at the input, falling with the code, -2 mV at the reset code
+set dac_codes {0 0.0426 32 -0.003 63 -0.047175}
+
+proc dac_near {result expected} {
+    set checks {}
+    foreach value $result wanted $expected {
+        lappend checks [near $value $wanted 1e-9]
+    }
+    return $checks
+}
+
+test measure-dac-1 "known step, range and offset" -body {
+    dac_near [measure::dac_step $dac_gain $dac_codes] {0.95 59.85 -2.0}
+} -result {ok ok ok}
+
+test measure-dac-2 "codes and levels in any order, as floating keys, extra codes ignored" -body {
+    list [dac_near [measure::dac_step {0.2 0.303 -0.1 -0.148 -0.2 -0.295 0.1 0.156} \
+                        {63.0 -0.047175 16.0 0.0198 0.0 0.0426 32.0 -0.003}] {0.95 59.85 -2.0}] \
+        [dac_near [measure::dac_step $dac_gain {32 -0.003 63 -0.047175 0 0.0426}] {0.95 59.85 -2.0}]
+} -result {{ok ok ok} {ok ok ok}}
+
+test measure-dac-3 "an inverting channel keeps the range positive and turns the offset" -body {
+    dac_near [measure::dac_step {-0.2 0.3 0.2 -0.3} $dac_codes] {0.95 59.85 2.0}
+} -result {ok ok ok}
+
+test measure-dac-4 "two levels give the plain slope" -body {
+    dac_near [measure::dac_step {0 0.001 0.2 0.151} {0 0.02475 32 0.00075 63 -0.0225}] {1.0 63.0 1.0}
+} -result {ok ok ok}
+
+test measure-dac-5 "too few levels, zero gain, missing codes and garbled input fail" -body {
+    list \
+        [fails {measure::dac_step {0.1 0.15} $dac_codes}] \
+        [fails {measure::dac_step {0.1 0.15 0.1 0.16} $dac_codes}] \
+        [fails {measure::dac_step {-0.1 0.01 0.1 0.01} $dac_codes}] \
+        [fails {measure::dac_step $dac_gain {0 0.0426 63 -0.047175}}] \
+        [fails {measure::dac_step $dac_gain {32 -0.003 63 -0.047175}}] \
+        [fails {measure::dac_step $dac_gain {0 0.0426 32 -0.003}}] \
+        [fails {measure::dac_step $dac_gain {0 0.0426 32 -0.003 63 -0.047175 32.0 -0.002}}] \
+        [fails {measure::dac_step {-0.2 abc 0.2 0.3} $dac_codes}] \
+        [fails {measure::dac_step {-0.2 -0.3 x 0.3} $dac_codes}] \
+        [fails {measure::dac_step $dac_gain {0 0.0426 32 nan 63 -0.047175}}] \
+        [fails {measure::dac_step $dac_gain {zero 0.0426 32 -0.003 63 -0.047175}}] \
+        [fails {measure::dac_step {-0.2 -0.3 0.2} $dac_codes}] \
+        [fails {measure::dac_step $dac_gain {0 0.0426 32}}] \
+        [fails {measure::dac_step {} $dac_codes}] \
+        [fails {measure::dac_step $dac_gain "\{0 1"}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
 
 cleanupTests

@@ -165,8 +165,12 @@ foreach reltol [list $base $tight] {
     set copy [file join $work im3_$reltol]
     file delete -force $copy
     file copy $im3_point $copy
-    foreach stale [glob -nocomplain -directory $copy *.dat run.log post.log post.log.cmd cpu.txt] {
-        file delete $stale
+
+    # only the deck and its netlist stay, so no output of signoff's run can pass for the rerun's
+    foreach stale [glob -nocomplain -directory $copy *] {
+        if {[file tail $stale] ni {run.sp cells.spice} && [file type $stale] ne "link"} {
+            file delete -force $stale
+        }
     }
     set deck [read_text [file join $copy run.sp]]
     if {$reltol != $base} {

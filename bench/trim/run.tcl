@@ -47,7 +47,7 @@ proc carrier {name code vin vdd temp} {
         puts stderr "trim run $name failed: [expr {$status ? $message : $error}]"
         exit 1
     }
-    lassign [measure::read_columns [file join $run gain_out.dat] 4] time out
+    lassign [measure::read_columns [file join $run gain_out.dat] 6] time out
     lassign [measure::dft_bin $time $out $flo 0 [expr {100 / $flo}]] amplitude
     return [measure::carrier_power $amplitude]
 }
