@@ -55,6 +55,27 @@ proc pole_loop {dc poles freqs} {
     list $re $im
 }
 
+# Return ratio -K / ((1 - j f / unstable) product(1 + j f / pole)), that is K / (s/p - 1) with its poles
+proc unstable_loop {gain unstable poles freqs} {
+    set re {}
+    set im {}
+    foreach freq $freqs {
+        # Divide -K by (1 - j f / unstable)
+        set u [expr {$freq / double($unstable)}]
+        set scale [expr {1 + $u * $u}]
+        set x [expr {-$gain / $scale}]
+        set y [expr {-$gain * $u / $scale}]
+        foreach pole $poles {
+            set u [expr {$freq / double($pole)}]
+            set scale [expr {1 + $u * $u}]
+            lassign [list [expr {($x + $y * $u) / $scale}] [expr {($y - $x * $u) / $scale}]] x y
+        }
+        lappend re $x
+        lappend im $y
+    }
+    list $re $im
+}
+
 proc log_sweep {start stop per_decade} {
     set freqs {}
     set count [expr {int(round(log10($stop / $start) * $per_decade))}]
@@ -399,6 +420,81 @@ test measure-pm-6 "no crossing, low start, inverted loop and garbled input fail"
         [fails {measure::phase_margin $freqs [lreplace $re 3 3 abc] $im}] \
         [fails {measure::phase_margin {} {} {}}]
 } -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
+
+# Phase margin of a loop unstable when broken
+
+proc message_of {script} {
+    catch {uplevel 1 $script} message
+    return $message
+}
+
+test measure-pmu-1 "one right-half-plane pole, K 2: crossing at p sqrt(3), margin 60 deg" -body {
+    set freqs [log_sweep 1 1e10 40]
+    lassign [unstable_loop 2 1e6 {} $freqs] re im
+    near [measure::phase_margin_open_unstable $freqs $re $im] 60.0 0.05
+} -result ok
+
+test measure-pmu-2 "K 4 with a left-half-plane pole ten times above the unstable one" -body {
+    # |T| = 1 at u = f / p with (1 + u^2)(1 + u^2 / 100) = 16, u = 3.62513; margin atan(u) - atan(u / 10)
+    set freqs [log_sweep 1 1e10 40]
+    lassign [unstable_loop 4 1e6 {1e7} $freqs] re im
+    near [measure::phase_margin_open_unstable $freqs $re $im] 54.652 0.05
+} -result ok
+
+test measure-pmu-3 "pole ten times below the unstable one: starts above the axis, negative margin" -body {
+    # closed loop s^2 / (p q) + s (1/p - 1/q) + K - 1 has two right-half-plane roots; u = 0.362513
+    set freqs [log_sweep 1 1e10 40]
+    lassign [unstable_loop 4 1e6 {1e5} $freqs] re im
+    list [expr {[lindex $im 0] > 0}] [near [measure::phase_margin_open_unstable $freqs $re $im] -54.652 0.05]
+} -result {1 ok}
+
+test measure-pmu-4 "three crossings, start just above the axis, worst first" -body {
+    # start read as -181 deg; crossings at -134.114, -125 and -123.060 deg
+    lassign [polar_loop {10 0.5 2 0.1} {179 -120 -130 -100}] re im
+    near [measure::phase_margin_open_unstable {1 10 100 1000} $re $im] 45.886 0.001
+} -result ok
+
+test measure-pmu-5 "three crossings, worst last" -body {
+    # crossings at -118.510, -125 and -154.628 deg
+    lassign [polar_loop {10 0.5 2 0.1} {-180 -100 -150 -170}] re im
+    near [measure::phase_margin_open_unstable {1 10 100 1000} $re $im] 25.372 0.001
+} -result ok
+
+test measure-pmu-6 "a normal loop, a start between -1 and 0, or off the negative axis asks for phase_margin" -body {
+    set freqs [log_sweep 1 1e10 20]
+    lassign [pole_loop 100 {1e6} $freqs] re_normal im_normal
+    lassign [unstable_loop 0.5 1e6 {} $freqs] re_small im_small
+    lassign [polar_loop {10 5 0.5} {-165 -150 -120}] re_off im_off
+    set result {}
+    foreach case [list [list $freqs $re_normal $im_normal] [list $freqs $re_small $im_small] \
+            [list {1 10 100} $re_off $im_off]] {
+        lappend result [fails {measure::phase_margin_open_unstable {*}$case}] \
+            [string match "*use phase_margin" [message_of {measure::phase_margin_open_unstable {*}$case}]]
+    }
+    set result
+} -result {MEASURE 1 MEASURE 1 MEASURE 1}
+
+test measure-pmu-7 "no crossing, garbled and missing input fail" -body {
+    set freqs [log_sweep 1 1e10 20]
+    lassign [unstable_loop 2 1e6 {} $freqs] re im
+    set low [lrange $freqs 0 100]
+    list \
+        [fails {measure::phase_margin_open_unstable $low [lrange $re 0 100] [lrange $im 0 100]}] \
+        [fails {measure::phase_margin_open_unstable $freqs [lrange $re 1 end] $im}] \
+        [fails {measure::phase_margin_open_unstable $freqs $re [lrange $im 1 end]}] \
+        [fails {measure::phase_margin_open_unstable [lreverse $freqs] $re $im}] \
+        [fails {measure::phase_margin_open_unstable [lreplace $freqs 0 0 0] $re $im}] \
+        [fails {measure::phase_margin_open_unstable $freqs [lreplace $re 3 3 abc] $im}] \
+        [fails {measure::phase_margin_open_unstable $freqs $re [lreplace $im 0 0 nan]}] \
+        [fails {measure::phase_margin_open_unstable {} {} {}}] \
+        [fails {measure::phase_margin_open_unstable $freqs $re}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE TCL}
+
+test measure-pmu-8 "phase_margin still rejects a return ratio below -1" -body {
+    set freqs [log_sweep 1 1e10 20]
+    lassign [unstable_loop 2 1e6 {} $freqs] re im
+    fails {measure::phase_margin $freqs $re $im}
+} -result MEASURE
 
 # Common-mode error
 

@@ -96,11 +96,11 @@ C {lab_pin.sym} 380 400 0 0 {name=l53 lab=VBP}
 C {lab_pin.sym} 420 430 0 0 {name=l54 lab=VCMF}
 C {lab_pin.sym} 420 400 0 0 {name=l55 lab=VDD}
 T {20 uA into the VCMF string} 440 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=RCM W=0.69 L=32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=RCM W=0.69 L=43 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 370 0 0 {name=l56 lab=VCMF}
 C {lab_pin.sym} 800 430 0 0 {name=l57 lab=VX}
 C {lab_pin.sym} 780 400 0 0 {name=l58 lab=VSS}
-T {0.3 V at 20 uA} 840 440 0 0 0.2 0.2 {}
+T {0.4 V at 20 uA, 0.36 V after the DAC string} 840 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MV L=0.25 W=5.3 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=l59 lab=VX}
 C {lab_pin.sym} 1180 400 0 0 {name=l60 lab=VX}

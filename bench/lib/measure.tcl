@@ -337,7 +337,8 @@ proc measure::im3_dbc {f1_amp f2_amp low_amp high_amp} {
 
 # Loop gain phase margin
 
-proc measure::loop_crossings {freqs re im} {
+# Checked loop gain: log magnitudes and phases unwrapped from the lowest frequency
+proc measure::loop_curve {freqs re im} {
     variable pi
     set freqs [numbers $freqs frequencies]
     set re [numbers $re "real parts"]
@@ -368,14 +369,11 @@ proc measure::loop_crossings {freqs re im} {
         lappend phases $phase
         set previous $phase
     }
-    if {[lindex $logs 0] < 0} {
-        fail "loop gain is below 1 at the lowest frequency"
-    }
-    # A negative real part at low frequency means the injection has the wrong sign
-    if {[lindex $re 0] <= 0} {
-        fail "loop gain is not positive at the lowest frequency (phase [format %.1f [lindex $phases 0]] deg)"
-    }
+    return [list $freqs $logs $phases]
+}
 
+# Unity crossings, each as {frequency margin}, interpolated in log f
+proc measure::unity_crossings {freqs logs phases} {
     set crossings {}
     for {set k 0} {$k < [llength $freqs] - 1} {incr k} {
         set start_log [lindex $logs $k]
@@ -398,15 +396,52 @@ proc measure::loop_crossings {freqs re im} {
     return $crossings
 }
 
-proc measure::phase_margin {freqs re im} {
+proc measure::worst_margin {crossings} {
     set worst ""
-    foreach crossing [loop_crossings $freqs $re $im] {
+    foreach crossing $crossings {
         set margin [lindex $crossing 1]
         if {$worst eq "" || $margin < $worst} {
             set worst $margin
         }
     }
     return $worst
+}
+
+proc measure::loop_crossings {freqs re im} {
+    lassign [loop_curve $freqs $re $im] freqs logs phases
+    if {[lindex $logs 0] < 0} {
+        fail "loop gain is below 1 at the lowest frequency"
+    }
+    # A negative real part at low frequency means the injection has the wrong sign
+    if {[lindex $re 0] <= 0} {
+        fail "loop gain is not positive at the lowest frequency (phase [format %.1f [lindex $phases 0]] deg)"
+    }
+    return [unity_crossings $freqs $logs $phases]
+}
+
+proc measure::phase_margin {freqs re im} {
+    return [worst_margin [loop_crossings $freqs $re $im]]
+}
+
+# Return ratio of a network that is unstable when broken, one right-half-plane pole
+proc measure::phase_margin_open_unstable {freqs re im} {
+    lassign [loop_curve $freqs $re $im] freqs logs phases
+    set start_re [lindex $re 0]
+    set start_im [lindex $im 0]
+    set start_phase [lindex $phases 0]
+    set shown [format "%.4g%+.4gj, phase %.1f deg" $start_re $start_im $start_phase]
+    if {$start_re >= -1} {
+        fail "return ratio at the lowest frequency is not below -1 ($shown); use phase_margin"
+    }
+    if {abs($start_phase) < 170} {
+        fail "return ratio at the lowest frequency is not near -180 deg ($shown); use phase_margin"
+    }
+
+    # Unwrapped from -180 deg, so a start just above the axis reads as -181 rather than +179
+    if {$start_phase > 0} {
+        set phases [lmap phase $phases {expr {$phase - 360}}]
+    }
+    return [worst_margin [unity_crossings $freqs $logs $phases]]
 }
 
 # Common-mode error
