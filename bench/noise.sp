@@ -41,14 +41,15 @@ rload outp outn 100 noisy=0
 clp outp 0 0.25p
 cln outn 0 0.25p
 
-.noise v(outp,outn) vd lin 1 1e6 1e6
 .control
 set num_threads=1
 set sqrnoise = 0
 foreach c 0 32 63
   alterparam code=$c
   reset
-  run
+  noise v(outp,outn) vd lin 1 1e6 1e6 1
+  setplot noise1
+  print all > noise_devices$c
   let gain = onoise_spectrum / inoise_spectrum
   let nv = inoise_spectrum * 1e9
   echo "$&nv $&gain" > noise_code$c

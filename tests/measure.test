@@ -609,4 +609,24 @@ test measure-dac-5 "too few levels, zero gain, missing codes and garbled input f
         [fails {measure::dac_step $dac_gain "\{0 1"}]
 } -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
 
+# Device noise
+
+test measure-noise-1 "root-sum-square of the device totals only, not their components" -body {
+    format %.4e [measure::device_noise [file join $here cases noise_devices.txt] \
+        {onoise.m.xdut.xquad.x*.msky130_fd_pr__nfet_01v8}]
+} -result 5.0000e-12
+
+test measure-noise-2 "another block's device is not counted" -body {
+    format %.4e [measure::device_noise [file join $here cases noise_devices.txt] \
+        {onoise.m.xdut.xgm.*.msky130_fd_pr__nfet_01v8_lvt}]
+} -result 5.0000e-09
+
+test measure-noise-3 "garbled, unparsed, unmatched and missing listings fail" -body {
+    list \
+        [fails {measure::device_noise [file join $here cases noise_devices_garbled.txt] {onoise.m.*}}] \
+        [fails {measure::device_noise [file join $here cases noise_devices_unparsed.txt] {onoise.m.*}}] \
+        [fails {measure::device_noise [file join $here cases noise_devices.txt] {onoise.m.xdut.xnone.*}}] \
+        [fails {measure::device_noise [file join $here cases no_such_listing.txt] {onoise.m.*}}]
+} -result {MEASURE MEASURE MEASURE MEASURE}
+
 cleanupTests

@@ -43,7 +43,7 @@ C {lab_pin.sym} 1620 30 0 0 {name=l17 lab=PCAS}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=PCAS}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=VDD}
-T {weak diode: top VSD margin} 1640 40 0 0 0.2 0.2 {}
+T {regular VT: top VSD tracks} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPX L=4 W=64.0 nf=7 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 0 {name=l21 lab=NCAS}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=PB}
@@ -73,67 +73,67 @@ C {lab_pin.sym} 1220 270 0 0 {name=l37 lab=TAIL}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=IBN}
 C {lab_pin.sym} 1220 330 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1220 300 0 0 {name=l40 lab=VSS}
-T {tail 2.4 mA, long for noise} 1240 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MP1 L=4 W=868.571 nf=87 mult=7 model=pfet_01v8 spiceprefix=X}
+T {tail 2.4 mA, L 4 um} 1240 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MP1 L=4 W=760.0 nf=76 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 330 0 0 {name=l41 lab=X1}
 C {lab_pin.sym} 1580 300 0 0 {name=l42 lab=PB}
 C {lab_pin.sym} 1620 270 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 1620 300 0 0 {name=l44 lab=VDD}
-T {top 1.8 mA, long for noise} 1640 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MP2 L=4 W=868.571 nf=87 mult=7 model=pfet_01v8 spiceprefix=X}
+T {top 1.9 mA, wide: low VSDsat} 1640 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=MP2 L=4 W=760.0 nf=76 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 330 0 0 {name=l45 lab=X2}
 C {lab_pin.sym} 1980 300 0 0 {name=l46 lab=PB}
 C {lab_pin.sym} 2020 270 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 2020 300 0 0 {name=l48 lab=VDD}
-T {top 1.8 mA, long for noise} 2040 340 0 0 0.2 0.2 {}
+T {top 1.9 mA, wide: low VSDsat} 2040 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MC1 L=0.5 W=600.0 nf=60 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l49 lab=OUTN}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=PCAS}
 C {lab_pin.sym} 20 570 0 0 {name=l51 lab=X1}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=VDD}
-T {cascode 0.6 mA, low VSDsat} 40 640 0 0 0.2 0.2 {}
+T {cascode 0.7 mA, wide: low VSDsat} 40 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 600 0 0 {name=MC2 L=0.5 W=600.0 nf=60 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 630 0 0 {name=l53 lab=OUTP}
 C {lab_pin.sym} 380 600 0 0 {name=l54 lab=PCAS}
 C {lab_pin.sym} 420 570 0 0 {name=l55 lab=X2}
 C {lab_pin.sym} 420 600 0 0 {name=l56 lab=VDD}
-T {cascode 0.6 mA, low VSDsat} 440 640 0 0 0.2 0.2 {}
+T {cascode 0.7 mA, wide: low VSDsat} 440 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN1 L=0.5 W=80.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l57 lab=OUTN}
 C {lab_pin.sym} 780 600 0 0 {name=l58 lab=NCAS}
 C {lab_pin.sym} 820 630 0 0 {name=l59 lab=Y1}
 C {lab_pin.sym} 820 600 0 0 {name=l60 lab=VSS}
-T {cascode 0.6 mA, low VDSsat} 840 640 0 0 0.2 0.2 {}
+T {cascode 0.7 mA, low VDSsat} 840 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MN2 L=0.5 W=80.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l61 lab=OUTP}
 C {lab_pin.sym} 1180 600 0 0 {name=l62 lab=NCAS}
 C {lab_pin.sym} 1220 630 0 0 {name=l63 lab=Y2}
 C {lab_pin.sym} 1220 600 0 0 {name=l64 lab=VSS}
-T {cascode 0.6 mA, low VDSsat} 1240 640 0 0 0.2 0.2 {}
+T {cascode 0.7 mA, low VDSsat} 1240 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MS1 L=4 W=375.0 nf=38 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l65 lab=Y1}
 C {lab_pin.sym} 1580 600 0 0 {name=l66 lab=IBN}
 C {lab_pin.sym} 1620 630 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1620 600 0 0 {name=l68 lab=VSS}
-T {fixed sink, long for noise} 1640 640 0 0 0.2 0.2 {}
+T {fixed sink 0.5 mA, L 4 um} 1640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=MS2 L=4 W=375.0 nf=38 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 0 {name=l69 lab=Y2}
 C {lab_pin.sym} 1980 600 0 0 {name=l70 lab=IBN}
 C {lab_pin.sym} 2020 630 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 2020 600 0 0 {name=l72 lab=VSS}
-T {fixed sink, long for noise} 2040 640 0 0 0.2 0.2 {}
+T {fixed sink 0.5 mA, L 4 um} 2040 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MSC1 L=4 W=90.0 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l73 lab=Y1}
 C {lab_pin.sym} -20 900 0 0 {name=l74 lab=CMC}
 C {lab_pin.sym} 20 930 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=l76 lab=VSS}
-T {CMFB share of sink} 40 940 0 0 0.2 0.2 {}
+T {CMFB sink 0.2 mA, L 4 um} 40 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=MSC2 L=4 W=90.0 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=l77 lab=Y2}
 C {lab_pin.sym} 380 900 0 0 {name=l78 lab=CMC}
 C {lab_pin.sym} 420 930 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 420 900 0 0 {name=l80 lab=VSS}
-T {CMFB share of sink} 440 940 0 0 0.2 0.2 {}
+T {CMFB sink 0.2 mA, L 4 um} 440 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 900 0 0 {name=RS1 W=1.41 L=88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 870 0 0 {name=l81 lab=OUTP}
 C {lab_pin.sym} 800 930 0 0 {name=l82 lab=VS}
@@ -147,11 +147,11 @@ T {CM sense, 20 kOhm} 1240 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CS1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 870 0 0 {name=l87 lab=OUTP}
 C {lab_pin.sym} 1600 930 0 0 {name=l88 lab=VS}
-T {sense feedforward} 1640 940 0 0 0.2 0.2 {}
+T {0.2 pF sense feedforward} 1640 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 900 0 0 {name=CS2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 870 0 0 {name=l89 lab=OUTN}
 C {lab_pin.sym} 2000 930 0 0 {name=l90 lab=VS}
-T {sense feedforward} 2040 940 0 0 0.2 0.2 {}
+T {0.2 pF sense feedforward} 2040 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=ME1 L=1 W=48.0 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l91 lab=EA}
 C {lab_pin.sym} -20 1200 0 0 {name=l92 lab=VS}
@@ -209,9 +209,9 @@ T {CMO diode, matches CMFB sink} 840 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CL1 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 C {lab_pin.sym} 1200 1470 0 0 {name=l127 lab=OUTP}
 C {lab_pin.sym} 1200 1530 0 0 {name=l128 lab=VSS}
-T {sets own-loop crossover} 1240 1540 0 0 0.2 0.2 {}
+T {9 pF: own loop near 190 MHz} 1240 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1500 0 0 {name=CL2 model=cap_mim_m3_1 W=30 L=30 MF=5 spiceprefix=X}
 C {lab_pin.sym} 1600 1470 0 0 {name=l129 lab=OUTN}
 C {lab_pin.sym} 1600 1530 0 0 {name=l130 lab=VSS}
-T {sets own-loop crossover} 1640 1540 0 0 0.2 0.2 {}
+T {9 pF: own loop near 190 MHz} 1640 1540 0 0 0.2 0.2 {}
 T {ota: folded cascode, CMFB} -400 -100 0 0 0.3 0.3 {}

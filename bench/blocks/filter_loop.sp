@@ -55,7 +55,9 @@ Ic 0 Jc dc 0 ac 0 0
 
 .control
 set num_threads=1
-save all
+save fbp fbn outpl outnl o1pl o1nl o1p o1n outp outn cmc1 cmo1
+save i(vbpx) i(vbnx) i(vbpy) i(vbny) i(v1px) i(v1nx) i(v1py) i(v1ny)
+save i(v2px) i(v2nx) i(v2py) i(v2ny) i(vcx) i(vcy)
 op
 * loop outer: voltage then current injection
 alter @vbpy[acmag] = 1

@@ -22,7 +22,7 @@ CLn OUTN 0 0.3p
 xdut INP INN OUTP OUTN VCM CM CM IBN VDD VSS ota
 .control
 set num_threads=1
-save all @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmn2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xms1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xms2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xms2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmsc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmsc1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmsc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmsc2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xme1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xme1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xme2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xme2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xmet.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmet.msky130_fd_pr__nfet_01v8[vdsat]
+save OUTP OUTN INP INN VCM i(VDD) @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xmp2.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xmc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmc2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmn2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmn2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xms1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xms2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xms2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmsc1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmsc1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmsc2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmsc2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xme1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xme1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xme2.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xme2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xmet.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmet.msky130_fd_pr__nfet_01v8[vdsat]
 op
 let idd = -i(VDD) * 1000
 let cmerr = ((v(OUTP) + v(OUTN)) / 2 - v(VCM)) * 1000

@@ -575,3 +575,36 @@ proc measure::dac_step {gain_points code_points} {
     set offset [expr {[dict get $found 32] / $gain * 1000}]
     return [list [expr {$range / 63}] $range $offset]
 }
+
+# Root-sum-square of the noise densities whose names match a glob, from ngspice's "print all" of a noise plot
+proc measure::device_noise {path pattern} {
+    if {![file readable $path]} {
+        fail "no noise listing at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set sum 0.0
+    set found 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            fail "unreadable noise line: \"$line\""
+        }
+        if {![string match $pattern $name]} {
+            continue
+        }
+        set value [number $value "noise of $name"]
+        if {$value < 0} {
+            fail "negative noise density for $name: $value"
+        }
+        set sum [expr {$sum + $value * $value}]
+        incr found
+    }
+    if {!$found} {
+        fail "no noise source matches $pattern in $path"
+    }
+    return [expr {sqrt($sum)}]
+}

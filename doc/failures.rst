@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each failure met during design, with its cause and the fix. Figures are from schematic simulation unless
+stated otherwise.
+
+Bias core locked at slow_cold
+  The first start-up device sat between the PMOS diode node (VBP) and the NMOS diode node (VBN). At
+  slow_cold it held both at 0.54 V, where the PMOS mirror at 1.08 V of VSG and the NMOS diodes at 0.54 V
+  balance at 0.1 µA. The release device never turned on, so the core stayed in this second state. The
+  start-up device now pulls VBP to ground, which drives MN1 to a full VGS and releases the start-up.
+
+Q common mode 190 mV low
+  The error amplifier of the load common-mode loop ran its pfet input pair out of headroom into nfet diode
+  loads. It was rebuilt with lvt devices, 4 µm mirrors and a wider pair.
+
+Load common-mode loop unstable
+  The loads' gates carry hundreds of picofarads and Q is a high-impedance node, so the loop had two
+  low-frequency poles. A 3.6 pF capacitor from each Q node to VCTRL splits them.
+
+DAC step off over supply and temperature
+  With the replica driven from a divider of VDD, the step moved −11% at 1.62 V and −40 C and +14% at
+  1.98 V and 125 C. The drive now comes from a tap on a string from VCMF, which tracks the input devices,
+  and the step stays within 3%.
+
+DAC step off at the major carry
+  With one device per binary group (fingers scaled), the step across the 31 to 32 carry was 12% off at the
+  corners. Each group is now made of parallel unit copies (mult). The kit scales each device's mismatch draw
+  by 1/√(l·w·mult), so a group still gets one draw of the right size for its area.
+
+Noise at end codes
+  At codes 0 and 63 the DAC's shared reference noise does not cancel, and the channel read 35.6 nV/√Hz at tt
+  and 125 C against 29.0 at code 32. The unit-sink gate line now has an RC filter (210 kΩ, 3.6 pF, pole near
+  170 kHz), which brings the end codes within 0.2 nV/√Hz of code 32.
+
+Slow start-up of the transconductor
+  The doublet's bias pin drove every tail and sink gate directly, about 0.8 nF, from 20 µA, so the sinks
+  stayed off for 15 µs and the start-up run took 15.9 µs at slow_cold. The bias pin now feeds a small diode,
+  and a ×10 mirror drives the large gate line. The worst settling time is 9.8 µs.
+
+Tail headroom in the channel
+  The DAC's replica string draws about 2 µA from VCMF, which pulled it from 0.92 V to 0.86 V at tt, and the
+  doublet tails kept 6.6 mV at the ±400 mV input. VCMF now sits 0.4 V above the replica's VGS at 20 µA.
+  The tails keep 64 mV at tt, still short of the 100 mV target (see the headroom table).
+
+Bench: wrdata read as a function call
+  In ngspice's control language a vector name followed by a space and an expression that starts with a
+  parenthesis, such as ``vdd#branch (v(a)+v(b))/2``, is parsed as a function call. Averages are written as
+  ``0.5*(v(a)+v(b))``.
+
+Bench: file names with a variable
+  ngspice reads ``$c.dat`` as the variable ``c.dat``. The per-code data files carry no extension.
+
+Bench: return ratio of ota1 negative at DC
+  The double-injection return ratio at ota1's output is −14.7 at DC. With ota1's output broken, the rest of
+  the filter has a positive loop of its own (O1, R21, ota2, RF, A1, RQ), so the broken network has one
+  right-half-plane pole. The closed channel is stable. The margin of such a break is read with the phase
+  unwrapped from −180° (``measure::phase_margin_open_unstable``).
