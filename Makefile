@@ -5,11 +5,11 @@ SHELL := /bin/bash
 CELLS := ota lowpass_filter doublet load_cmfb offset_dac mixer_quad lo_buffer bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dumtanh.toml
-BENCHES := gain im3 noise stability startup
+BENCHES := gain im3 noise stability startup dac
 CORNER ?= tt
 DIE ?= 2
 
-.PHONY: all netlist test typ check corners trim headroom cputime model acpr datasheet clean
+.PHONY: all netlist test typ check corners trim headroom reltol cputime model acpr datasheet clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -26,7 +26,7 @@ test:
 
 # every bench at the typical corner, then the table
 typ: netlist
-	for bench in $(BENCHES) trim; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	for bench in $(BENCHES) headroom trim; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 corners: netlist
 	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
@@ -39,6 +39,12 @@ trim: netlist
 headroom: netlist
 	signoff sim $(CONFIG) headroom --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
 	tclsh bench/headroom/table.tcl doc/headroom.rst
+
+# one tt die and the im3 bench again at reltol 1e-5
+reltol: netlist
+	signoff sim $(CONFIG) im3 --corner tt
+	signoff sim $(CONFIG) trim --corner tt --samples 0
+	tclsh bench/reltol/run.tcl doc/reltol.rst
 
 check: netlist test
 	signoff run $(CONFIG)

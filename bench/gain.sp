@@ -47,12 +47,15 @@ cln outn 0 0.25p
 * switch gate edges, 20 to 80%, in the tenth LO cycle
 .meas tran gate_rise_s trig v(xdut.gp) val='0.2*vdd' rise=10 targ v(xdut.gp) val='0.8*vdd' rise=10
 .meas tran gate_fall_s trig v(xdut.gp) val='0.8*vdd' fall=10 targ v(xdut.gp) val='0.2*vdd' fall=10
-.save v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.qp) v(xdut.qn) v(xdut.vcmq) v(vcm) v(xdut.fp) v(xdut.fn) vdd#branch
+.save v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.qp) v(xdut.qn) v(xdut.vcmq) v(vcm) v(xdut.fp) v(xdut.fn) v(xdut.xfilter.o1p) v(xdut.xfilter.o1n) vdd#branch
+* fold and sink margins over the LO cycles
+.save @m.xdut.xgm.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xgm.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xgm.xmf2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xgm.xmf2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xgm.xms2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xms2.msky130_fd_pr__nfet_01v8[vdsat]
 .control
 set num_threads=1
 run
 wrdata gain_out.dat v(outp)-v(outn) v(xdut.gp) v(xdut.gn)
-wrdata gain_cm.dat vdd#branch 0.5*(v(xdut.qp)+v(xdut.qn)) v(xdut.vcmq) 0.5*(v(xdut.fp)+v(xdut.fn)) v(vcm)
+wrdata gain_margin.dat abs(@m.xdut.xgm.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xdut.xgm.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat]) abs(@m.xdut.xgm.xmf2.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xdut.xgm.xmf2.msky130_fd_pr__pfet_01v8_lvt[vdsat]) abs(@m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8[vdsat]) abs(@m.xdut.xgm.xms2.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xdut.xgm.xms2.msky130_fd_pr__nfet_01v8[vdsat])
+wrdata gain_cm.dat vdd#branch 0.5*(v(xdut.qp)+v(xdut.qn)) v(xdut.vcmq) 0.5*(v(xdut.fp)+v(xdut.fn)) v(vcm) 0.5*(v(xdut.xfilter.o1p)+v(xdut.xfilter.o1n))
 rusage all
 .endc
 .end

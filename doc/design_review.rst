@@ -44,7 +44,7 @@ the plan been built unchanged.
      - DAC unit current from a scaled replica of the doublet, so the step follows Gm; large OTA input
        devices; raw offset budget of 4.5 mV σ.
      - ``trim`` prints the raw offset and ``dac_step_mv`` of every die and ``held_db`` on 15 dies; ``dac``
-       prints the step at every corner
+       (``make corners``) prints the step at every corner
    * - R5
      - IM3 shares add as amplitudes; the DC sweep cannot see the filter's distortion; an exact fit to
        seven levels turns small amplitude errors into 1.6 dB of IM3.
@@ -88,15 +88,17 @@ the plan been built unchanged.
        edge, and Q floats.
      - moderate
      - Edge target of 60 ps at slow_cold; the fold gives the switches about 0.25 V of overdrive.
-     - ``gain`` prints the gate edges and the open time at every corner
+     - ``gain`` prints the gate edges, the open time and the smallest VDS − VDSAT of sinks, fold devices and
+       switches over the LO cycles, at every corner
    * - R12
      - DAC INL of 0.1 code at the major carry, a null 0.55 code above 32 and a 0.1 code floor: the vertex
        rounds to 33, which measures worse than 32, and a good die is rejected.
      - moderate
      - When the rounded vertex measures worse than the best spread code, its neighbours are measured and
        the lowest measured code is kept.
-     - tests/cases rounding_review (the review's numbers: the vertex is 32.499 and rounds to 32 directly)
-       and rounding_inl (null at 32.57, the nearest case that reaches the neighbour search; returns 32)
+     - tests/cases rounding_review and rounding_inl. With the review's exact numbers the fitted vertex is
+       32.499 and rounds to 32 directly; a null at 32.57 is the nearest case that reaches the neighbour
+       search, and it returns 32 too.
    * - R13
      - The CI estimate left out the model bench, its fault's rerun and the DAC rows' trim executions.
      - moderate
@@ -126,9 +128,11 @@ the plan been built unchanged.
        and temperature.
      - serious
      - The replica holds both opposed pairs, so their offsets cancel.
-     - ``dac`` prints the step at every corner
+     - ``dac`` (``make corners``) prints the step at every corner
    * - S5
-     - VCMF cannot give both the doublet tails and the OTA outputs 100 mV of margin at slow_cold.
+     - VCMF cannot give both the doublet tails and the OTA outputs 100 mV of margin at the slow corners.
      - moderate
-     - The OTA tops, cascodes and sinks are in the headroom table; the margin target is the same for all.
+     - The OTA tops, cascodes and sinks are in the headroom table. Not fixed yet: VCMF now sits 0.4 V above
+       the replica's VGS, which gives the tails 64 mV at tt but leaves the OTA cascodes in triode at
+       slow_hot. Open in signoff/pending.
      - ``make headroom``

@@ -56,3 +56,9 @@ Bench: return ratio of ota1 negative at DC
   the filter has a positive loop of its own (O1, R21, ota2, RF, A1, RQ), so the broken network has one
   right-half-plane pole. The closed channel is stable. The margin of such a break is read with the phase
   unwrapped from −180° (``measure::phase_margin_open_unstable``).
+
+Bench: trim searched at the corner's supply and temperature
+  The first trim bench ran its search at the corner's own supply and temperature (1.98 V and 125 C at
+  fast_hot), while the trimmed rows are defined at 1.8 V and 27 C on each process corner. The DAC step then
+  read up to 1.31 mV. The search now runs at 1.8 V and 27 C, and only the held code visits the extremes;
+  the step reads 0.89 to 1.03 mV over the 15 dies.

@@ -118,24 +118,30 @@ proc measure::read_columns {path ncols} {
 
 # Uniform resampling
 
-proc measure::resample {times values t0 t1 n} {
-    set times [numbers $times times]
-    set values [numbers $values values]
-    same_length $times $values "times and values"
+# A time grid of at least two increasing samples and a window [t0, t1] inside it; returns the window as numbers
+proc measure::window {times t0 t1} {
     if {[llength $times] < 2} {
         fail "need at least two samples"
     }
     increasing $times "times are"
     set t0 [number $t0 "window start"]
     set t1 [number $t1 "window end"]
-    if {![string is integer -strict $n] || $n < 2} {
-        fail "point count must be an integer of at least 2: \"$n\""
-    }
     if {$t1 <= $t0} {
         fail "window end $t1 is not after its start $t0"
     }
     if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
         fail "window $t0 .. $t1 lies outside the data [lindex $times 0] .. [lindex $times end]"
+    }
+    return [list $t0 $t1]
+}
+
+proc measure::resample {times values t0 t1 n} {
+    set times [numbers $times times]
+    set values [numbers $values values]
+    same_length $times $values "times and values"
+    lassign [window $times $t0 $t1] t0 t1
+    if {![string is integer -strict $n] || $n < 2} {
+        fail "point count must be an integer of at least 2: \"$n\""
     }
 
     set step [expr {($t1 - $t0) / $n}]
@@ -163,18 +169,7 @@ proc measure::mean {times values t0 t1} {
     set times [numbers $times times]
     set values [numbers $values values]
     same_length $times $values "times and values"
-    if {[llength $times] < 2} {
-        fail "need at least two samples"
-    }
-    increasing $times "times are"
-    set t0 [number $t0 "window start"]
-    set t1 [number $t1 "window end"]
-    if {$t1 <= $t0} {
-        fail "window end $t1 is not after its start $t0"
-    }
-    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
-        fail "window $t0 .. $t1 lies outside the data [lindex $times 0] .. [lindex $times end]"
-    }
+    lassign [window $times $t0 $t1] t0 t1
 
     # Trapezoids, the edge segments cut at the window
     set area 0.0
@@ -203,19 +198,8 @@ proc measure::both_below {times a b threshold t0 t1} {
     set b [numbers $b "second signal"]
     same_length $times $a "times and first signal"
     same_length $times $b "times and second signal"
-    if {[llength $times] < 2} {
-        fail "need at least two samples"
-    }
-    increasing $times "times are"
     set threshold [number $threshold threshold]
-    set t0 [number $t0 "window start"]
-    set t1 [number $t1 "window end"]
-    if {$t1 <= $t0} {
-        fail "window end $t1 is not after its start $t0"
-    }
-    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
-        fail "window $t0 .. $t1 lies outside the data [lindex $times 0] .. [lindex $times end]"
-    }
+    lassign [window $times $t0 $t1] t0 t1
 
     # Each signal is linear over a step, so each is below the threshold on one interval of it
     set total 0.0

@@ -52,9 +52,11 @@ proc carrier {name code vin vdd temp} {
     return [measure::carrier_power $amplitude]
 }
 
+# the search runs at 1.8 V and 27 C on the corner's process, as in production test
+set vdd 1.8
+set temp 27
+
 # reference: the converted 200 mV level at the reset code
-set vdd $env(SIGNOFF_VDD)
-set temp $env(SIGNOFF_TEMP)
 set converted [carrier converted 32 $level $vdd $temp]
 
 # the production search at this supply and temperature
