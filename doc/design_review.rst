@@ -64,7 +64,8 @@ the plan been built unchanged.
        LO spikes.
      - moderate
      - reltol 1e-4, vntol 1 µV, 1 ps maximum step and uniform resampling in every carrier run.
-     - ``make reltol``: one tt die and ``im3`` at reltol 1e-4 and 1e-5
+     - ``make reltol`` (doc/reltol.rst): a tt die without mismatch and ``im3`` at reltol 1e-4 and 1e-5
+       differ by 0.001 dB or less
    * - R8
      - The DAC outputs shared a name with the channel inputs, so the two would have been one net and the
        step 0.22 mV.
