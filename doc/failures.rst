@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met during design, with its cause and the fix. Figures are from schematic simulation unless
-stated otherwise.
+Each failure met during design, with its cause and the fix. Every figure is from schematic simulation:
+the block benches in bench/blocks, or ``signoff sim signoff/dumtanh.toml BENCH --corner C`` of the bench
+and corner named, run on 2026-12-19.
 
 Bias core locked at slow_cold
   The first start-up device sat between the PMOS diode node (VBP) and the NMOS diode node (VBN). At
@@ -29,7 +30,7 @@ DAC step off at the major carry
   by 1/√(l·w·mult), so a group still gets one draw of the right size for its area.
 
 Noise at end codes
-  At codes 0 and 63 the DAC's shared reference noise does not cancel, and the channel read 35.6 nV/√Hz at tt
+  At codes 0 and 63 the DAC's shared reference noise does not cancel, and the noise bench read 35.6 nV/√Hz at tt
   and 125 C against 29.0 at code 32. The unit-sink gate line now has an RC filter (210 kΩ, 3.6 pF, pole near
   170 kHz), which brings the end codes within 0.2 nV/√Hz of code 32.
 
@@ -62,3 +63,13 @@ Bench: trim searched at the corner's supply and temperature
   fast_hot), while the trimmed rows are defined at 1.8 V and 27 C on each process corner. The DAC step then
   read up to 1.31 mV. The search now runs at 1.8 V and 27 C, and only the held code visits the extremes;
   the step reads 0.89 to 1.03 mV over the 15 dies.
+
+Device width limit
+  ngspice found no model for a single instance wider than about 1000 µm in total ("could not find a valid
+  modelname"). The OTA's tail, PMOS tops and output capacitors are therefore equal parallel copies.
+
+Still open
+  Three rows miss at one corner each in the whole sign-off run: IM3 at slow_cold (−39.97 dBc), where the
+  constant-gm bias leaves the fold sinks short of current at −40 C; noise at ss, 1.62 V and 125 C
+  (31.06 nV/√Hz), from the filter resistors and the doublet; and ota2's common-mode loop margin at fast_hot
+  (37.7°). No fix has been tried yet; each stands in signoff/pending.

@@ -30,7 +30,7 @@ proc ports {text name} {
 }
 
 # break the net at port index `position` of every instance of `cell`: the instance drives NET_INST, the rest keeps NET
-proc break_ports {lines cell cell_ports position tag} {
+proc break_ports {lines cell position tag} {
     upvar breaks breaks
     set result {}
     foreach line $lines {
@@ -75,16 +75,16 @@ set cmfb_ports [ports $cells load_cmfb]
 # filter: both OTA outputs and each OTA's CM control
 set breaks {}
 set filter [subckt_lines [slurp [file join $root build xschem lowpass_filter.spice]] lowpass_filter]
-set filter [break_ports $filter ota $ota_ports [lsearch -exact $ota_ports OUTP] p]
-set filter [break_ports $filter ota $ota_ports [lsearch -exact $ota_ports OUTN] n]
-set filter [break_ports $filter ota $ota_ports [lsearch -exact $ota_ports CMO] c]
+set filter [break_ports $filter ota [lsearch -exact $ota_ports OUTP] p]
+set filter [break_ports $filter ota [lsearch -exact $ota_ports OUTN] n]
+set filter [break_ports $filter ota [lsearch -exact $ota_ports CMO] c]
 set filter [with_breaks $filter]
 set filter_breaks $breaks
 
 # channel: the load CM loop at VCTRL
 set breaks {}
 set channel [subckt_lines [slurp [file join $root spice dumtanh.spice]] dumtanh]
-set channel [break_ports $channel load_cmfb $cmfb_ports [lsearch -exact $cmfb_ports VCTRL] c]
+set channel [break_ports $channel load_cmfb [lsearch -exact $cmfb_ports VCTRL] c]
 set channel [with_breaks $channel]
 set channel_breaks $breaks
 if {[llength $filter_breaks] != 6 || [llength $channel_breaks] != 1} {

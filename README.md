@@ -85,7 +85,7 @@ make check    # netlists from source, the Tcl tests, then signoff run on signoff
 ```
 
 `make check` takes about 37 minutes on 8 cores (about 250 CPU-minutes, 94% of them in the 15 trim dies),
-which is over the 30-minute aim. `make corners`, `make trim CORNER=c DIE=n`, `make headroom` and
+which is over the 30-minute aim. `make corners`, `make trim CORNER=c DIE=n` (n mismatch dies; 0 gives one die without mismatch), `make headroom` and
 `make reltol` run the longer sweeps; the DAC and headroom benches feed no row, so `signoff run` leaves them
 out and these targets run them.
 `make model`, `make acpr` and `make datasheet` belong to the behavioural model, which is not built yet, and
