@@ -1,4 +1,4 @@
-* dumtanh start-up: 1 us supply ramp, and the bias core released from zero current at full supply
+* dumtanh start-up: 1 us supply ramp, and both bias cores released from zero current at full supply
 .include ../spice/dumtanh.spice
 .include ../build/xschem/lowpass_filter.spice
 
@@ -31,16 +31,16 @@ xheld inp2 inn2 vcm2 lop2 lon2 outp2 outn2 trim5b t2 t2 t2 t2 t2 vdd2 0 dumtanh
 rload2 outp2 outn2 100
 clp2 outp2 0 0.25p
 cln2 outn2 0 0.25p
-.ic v(xheld.xbias.vbn)=0 v(xheld.xbias.vbp)={vdd}
+.ic v(xheld.xbias.vbn)=0 v(xheld.xbias.vbp)={vdd} v(xheld.xbias.zga)=0 v(xheld.xbias.zpb)={vdd} v(xheld.xbias.zpc)={vdd}
 
 .options reltol=1e-4 method=gear
 .tran 5n 30u 0 5n
-.save v(xramp.xbias.rs) v(xheld.xbias.rs) v(xramp.qcm) v(xheld.qcm) v(xramp.vcmq) v(xheld.vcmq) v(xramp.fp) v(xramp.fn) v(xheld.fp) v(xheld.fn) v(vcm1) v(vcm2)
+.save v(xramp.xbias.rs) v(xheld.xbias.rs) v(xramp.xbias.zb) v(xramp.xbias.ze2) v(xheld.xbias.zb) v(xheld.xbias.ze2) v(xramp.qcm) v(xheld.qcm) v(xramp.vcmq) v(xheld.vcmq) v(xramp.fp) v(xramp.fn) v(xheld.fp) v(xheld.fn) v(vcm1) v(vcm2)
 .control
 set num_threads=1
 run
-wrdata startup_ramp.dat v(xramp.xbias.rs) 0.5*(v(xramp.fp)+v(xramp.fn))-v(vcm1) v(xramp.qcm)-v(xramp.vcmq)
-wrdata startup_held.dat v(xheld.xbias.rs) 0.5*(v(xheld.fp)+v(xheld.fn))-v(vcm2) v(xheld.qcm)-v(xheld.vcmq)
+wrdata startup_ramp.dat v(xramp.xbias.rs) v(xramp.xbias.zb)-v(xramp.xbias.ze2) 0.5*(v(xramp.fp)+v(xramp.fn))-v(vcm1) v(xramp.qcm)-v(xramp.vcmq)
+wrdata startup_held.dat v(xheld.xbias.rs) v(xheld.xbias.zb)-v(xheld.xbias.ze2) 0.5*(v(xheld.fp)+v(xheld.fn))-v(vcm2) v(xheld.qcm)-v(xheld.vcmq)
 rusage all
 .endc
 .end

@@ -13,7 +13,7 @@ xgm FP FN DP DN QP QN VCTRL QCM IBGM VDD VSS doublet
 xcmfb QCM VCMQ VCTRL IBCM VDD VSS load_cmfb
 
 * offset trim at the doublet drains
-xdac DP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VCM IBDAC VDD VSS offset_dac
+xdac DP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBDAC VDD VSS offset_dac
 
 * LO path; LOP high and LON low hold QP on OUTP and QN on OUTN
 xlop LON GP VDD VSS lo_buffer

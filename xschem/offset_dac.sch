@@ -12,7 +12,6 @@ C {ipin.sym} -400 160 0 0 {name=p5 lab=T2}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=T3}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=T4}
 C {ipin.sym} -400 280 0 0 {name=p8 lab=T5}
-C {ipin.sym} -400 320 0 0 {name=p9 lab=VCMF}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=IBN}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=VSS}
@@ -22,60 +21,10 @@ C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IBN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {20 uA reference} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=RC W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=VCMF}
-C {lab_pin.sym} 300 30 0 0 {name=l6 lab=FNR}
-C {lab_pin.sym} 280 0 0 0 {name=l7 lab=VSS}
-T {one unit, sets drive} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=RD1 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -30 0 0 {name=l8 lab=FNR}
-C {lab_pin.sym} 600 30 0 0 {name=l9 lab=RL1}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=VSS}
-T {divider unit} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=RD2 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 -30 0 0 {name=l11 lab=RL1}
-C {lab_pin.sym} 900 30 0 0 {name=l12 lab=RL2}
-C {lab_pin.sym} 880 0 0 0 {name=l13 lab=VSS}
-T {divider unit} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RD3 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -30 0 0 {name=l14 lab=RL2}
-C {lab_pin.sym} 1200 30 0 0 {name=l15 lab=RL3}
-C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=VSS}
-T {divider unit} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=RD4 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l17 lab=RL3}
-C {lab_pin.sym} 1500 30 0 0 {name=l18 lab=RL4}
-C {lab_pin.sym} 1480 0 0 0 {name=l19 lab=VSS}
-T {divider unit} 1540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RD5 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 -30 0 0 {name=l20 lab=RL4}
-C {lab_pin.sym} 1800 30 0 0 {name=l21 lab=RL5}
-C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=VSS}
-T {divider unit} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=RD6 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 -30 0 0 {name=l23 lab=RL5}
-C {lab_pin.sym} 2100 30 0 0 {name=l24 lab=RL6}
-C {lab_pin.sym} 2080 0 0 0 {name=l25 lab=VSS}
-T {divider unit} 2140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 250 0 0 {name=RD7 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 220 0 0 {name=l26 lab=RL6}
-C {lab_pin.sym} 0 280 0 0 {name=l27 lab=RL7}
-C {lab_pin.sym} -20 250 0 0 {name=l28 lab=VSS}
-T {divider unit} 40 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 250 0 0 {name=RD8 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 220 0 0 {name=l29 lab=RL7}
-C {lab_pin.sym} 300 280 0 0 {name=l30 lab=RL8}
-C {lab_pin.sym} 280 250 0 0 {name=l31 lab=VSS}
-T {divider unit} 340 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 250 0 0 {name=RD9 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 220 0 0 {name=l32 lab=RL8}
-C {lab_pin.sym} 600 280 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 580 250 0 0 {name=l34 lab=VSS}
-T {divider unit} 640 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 250 0 0 {name=MR1 L=0.25 W=9.6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 220 0 0 {name=l35 lab=DNR}
 C {lab_pin.sym} 920 280 0 0 {name=l36 lab=S1P}
-C {lab_pin.sym} 880 250 0 0 {name=l37 lab=VCMF}
+C {lab_pin.sym} 880 250 0 0 {name=l37 lab=VCMD}
 C {lab_pin.sym} 920 250 0 0 {name=l38 lab=VSS}
 T {1/25 of doublet unit} 940 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 250 0 0 {name=MR2 L=0.25 W=38.4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -87,7 +36,7 @@ T {1/25 of doublet 4x} 1240 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 250 0 0 {name=MR3 L=0.25 W=38.4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 0 {name=l43 lab=DNR}
 C {lab_pin.sym} 1520 280 0 0 {name=l44 lab=S2P}
-C {lab_pin.sym} 1480 250 0 0 {name=l45 lab=VCMF}
+C {lab_pin.sym} 1480 250 0 0 {name=l45 lab=VCMD}
 C {lab_pin.sym} 1520 250 0 0 {name=l46 lab=VSS}
 T {1/25 of doublet 4x} 1540 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 250 0 0 {name=MR4 L=0.25 W=9.6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -130,37 +79,37 @@ C {lab_pin.sym} 1220 530 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} 1180 500 0 0 {name=l71 lab=IBN}
 C {lab_pin.sym} 1220 500 0 0 {name=l72 lab=VSS}
 T {1/25 of doublet tail} 1240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=MP1 L=2 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=MP1 L=4 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 1520 530 0 0 {name=l74 lab=DPR}
 C {lab_pin.sym} 1480 500 0 0 {name=l75 lab=DPR}
 C {lab_pin.sym} 1520 500 0 0 {name=l76 lab=VDD}
 T {low side diode} 1540 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=MP2 L=2 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=MP2 L=4 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 1820 530 0 0 {name=l78 lab=DNR}
 C {lab_pin.sym} 1780 500 0 0 {name=l79 lab=DPR}
 C {lab_pin.sym} 1820 500 0 0 {name=l80 lab=VDD}
 T {copies low side} 1840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 500 0 0 {name=MP3 L=2 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 500 0 0 {name=MP3 L=4 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 470 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 2120 530 0 0 {name=l82 lab=DNR}
 C {lab_pin.sym} 2080 500 0 0 {name=l83 lab=DNR}
 C {lab_pin.sym} 2120 500 0 0 {name=l84 lab=VDD}
 T {difference current diode} 2140 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=MP4 L=2 W=10 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=MP4 L=4 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 720 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 20 780 0 0 {name=l86 lab=NX}
 C {lab_pin.sym} -20 750 0 0 {name=l87 lab=DNR}
 C {lab_pin.sym} 20 750 0 0 {name=l88 lab=VDD}
 T {1:1 copy to NX} 40 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 750 0 0 {name=MX L=4 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 750 0 0 {name=MX L=8 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 720 0 0 {name=l89 lab=NX}
 C {lab_pin.sym} 320 780 0 0 {name=l90 lab=VSS}
 C {lab_pin.sym} 280 750 0 0 {name=l91 lab=NX}
 C {lab_pin.sym} 320 750 0 0 {name=l92 lab=VSS}
 T {8 units, sets Iu} 340 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=MU0 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=MU0 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 720 0 0 {name=l93 lab=G0}
 C {lab_pin.sym} 620 780 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 580 750 0 0 {name=l95 lab=NXF}
@@ -190,7 +139,7 @@ C {lab_pin.sym} 1820 780 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 1780 750 0 0 {name=l111 lab=T0}
 C {lab_pin.sym} 1820 750 0 0 {name=l112 lab=VSS}
 T {minimum inverter} 1840 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=MU1 L=4 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=MU1 L=8 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 720 0 0 {name=l113 lab=G1}
 C {lab_pin.sym} 2120 780 0 0 {name=l114 lab=VSS}
 C {lab_pin.sym} 2080 750 0 0 {name=l115 lab=NXF}
@@ -220,7 +169,7 @@ C {lab_pin.sym} 920 1030 0 0 {name=l130 lab=VSS}
 C {lab_pin.sym} 880 1000 0 0 {name=l131 lab=T1}
 C {lab_pin.sym} 920 1000 0 0 {name=l132 lab=VSS}
 T {minimum inverter} 940 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MU2 L=4 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MU2 L=8 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l133 lab=G2}
 C {lab_pin.sym} 1220 1030 0 0 {name=l134 lab=VSS}
 C {lab_pin.sym} 1180 1000 0 0 {name=l135 lab=NXF}
@@ -250,7 +199,7 @@ C {lab_pin.sym} 20 1280 0 0 {name=l150 lab=VSS}
 C {lab_pin.sym} -20 1250 0 0 {name=l151 lab=T2}
 C {lab_pin.sym} 20 1250 0 0 {name=l152 lab=VSS}
 T {minimum inverter} 40 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1250 0 0 {name=MU3 L=4 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1250 0 0 {name=MU3 L=8 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1220 0 0 {name=l153 lab=G3}
 C {lab_pin.sym} 320 1280 0 0 {name=l154 lab=VSS}
 C {lab_pin.sym} 280 1250 0 0 {name=l155 lab=NXF}
@@ -280,7 +229,7 @@ C {lab_pin.sym} 1520 1280 0 0 {name=l170 lab=VSS}
 C {lab_pin.sym} 1480 1250 0 0 {name=l171 lab=T3}
 C {lab_pin.sym} 1520 1250 0 0 {name=l172 lab=VSS}
 T {minimum inverter} 1540 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1250 0 0 {name=MU4 L=4 W=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1250 0 0 {name=MU4 L=8 W=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1220 0 0 {name=l173 lab=G4}
 C {lab_pin.sym} 1820 1280 0 0 {name=l174 lab=VSS}
 C {lab_pin.sym} 1780 1250 0 0 {name=l175 lab=NXF}
@@ -310,7 +259,7 @@ C {lab_pin.sym} 620 1530 0 0 {name=l190 lab=VSS}
 C {lab_pin.sym} 580 1500 0 0 {name=l191 lab=T4}
 C {lab_pin.sym} 620 1500 0 0 {name=l192 lab=VSS}
 T {minimum inverter} 640 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MU5 L=4 W=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MU5 L=8 W=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 0 {name=l193 lab=G5}
 C {lab_pin.sym} 920 1530 0 0 {name=l194 lab=VSS}
 C {lab_pin.sym} 880 1500 0 0 {name=l195 lab=NXF}
@@ -349,3 +298,43 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1750 0 0 {name=CF model=cap_mim_m3_1 W=30 
 C {lab_pin.sym} 300 1720 0 0 {name=l216 lab=NXF}
 C {lab_pin.sym} 300 1780 0 0 {name=l217 lab=VSS}
 T {gate filter, 3.6 pF} 340 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MA L=4 W=64 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 0 {name=l401 lab=PDA}
+C {lab_pin.sym} -20 2000 0 0 {name=l402 lab=IBN}
+C {lab_pin.sym} 20 2030 0 0 {name=l403 lab=VSS}
+C {lab_pin.sym} 20 2000 0 0 {name=l404 lab=VSS}
+T {20 uA to the drive mirror} 40 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2000 0 0 {name=MPA L=4 W=40 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2030 0 0 {name=l405 lab=PDA}
+C {lab_pin.sym} 380 2000 0 0 {name=l406 lab=PDA}
+C {lab_pin.sym} 420 1970 0 0 {name=l407 lab=VDD}
+C {lab_pin.sym} 420 2000 0 0 {name=l408 lab=VDD}
+T {drive mirror diode} 440 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2000 0 0 {name=MPB L=4 W=50 nf=10 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 2030 0 0 {name=l409 lab=VCMD}
+C {lab_pin.sym} 780 2000 0 0 {name=l410 lab=PDA}
+C {lab_pin.sym} 820 1970 0 0 {name=l411 lab=VDD}
+C {lab_pin.sym} 820 2000 0 0 {name=l412 lab=VDD}
+T {25 uA into VCMD} 840 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RCD W=0.69 L=36 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 1970 0 0 {name=l413 lab=VCMD}
+C {lab_pin.sym} 1200 2030 0 0 {name=l414 lab=VXD}
+C {lab_pin.sym} 1180 2000 0 0 {name=l415 lab=VSS}
+T {copy of the VCMF generator} 1240 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2000 0 0 {name=MVD L=0.25 W=5.3 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 1970 0 0 {name=l416 lab=VXD}
+C {lab_pin.sym} 1580 2000 0 0 {name=l417 lab=VXD}
+C {lab_pin.sym} 1620 2030 0 0 {name=l418 lab=VSS}
+C {lab_pin.sym} 1620 2000 0 0 {name=l419 lab=VSS}
+T {input device density, 20 uA} 1640 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 2000 0 0 {name=RDD W=0.69 L=40.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 1970 0 0 {name=l420 lab=VCMD}
+C {lab_pin.sym} 2000 2030 0 0 {name=l421 lab=FNR}
+C {lab_pin.sym} 1980 2000 0 0 {name=l422 lab=VSS}
+T {replica drive, 5 uA x R} 2040 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MDD L=4 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 0 {name=l423 lab=FNR}
+C {lab_pin.sym} -20 2200 0 0 {name=l424 lab=IBN}
+C {lab_pin.sym} 20 2230 0 0 {name=l425 lab=VSS}
+C {lab_pin.sym} 20 2200 0 0 {name=l426 lab=VSS}
+T {5 uA sink} 40 2240 0 0 0.2 0.2 {}

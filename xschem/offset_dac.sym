@@ -27,8 +27,6 @@ B 5 77.5 -122.5 82.5 -117.5 {name=T4 dir=in}
 T {T4} 75 -126 0 1 0.15 0.15 {}
 B 5 77.5 -102.5 82.5 -97.5 {name=T5 dir=in}
 T {T5} 75 -106 0 1 0.15 0.15 {}
-B 5 77.5 -82.5 82.5 -77.5 {name=VCMF dir=in}
-T {VCMF} 75 -86 0 1 0.15 0.15 {}
 B 5 77.5 -62.5 82.5 -57.5 {name=IBN dir=in}
 T {IBN} 75 -66 0 1 0.15 0.15 {}
 B 5 77.5 -42.5 82.5 -37.5 {name=VDD dir=inout}

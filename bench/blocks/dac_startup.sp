@@ -13,7 +13,7 @@ vdn dn 0 pwl(0 0 1u {vsup-0.35})
 
 * code 63: every group to DP
 et t 0 vdd 0 1
-xdut dp dn t t t t t t cm ibn vdd 0 offset_dac
+xdut dp dn t t t t t t ibn vdd 0 offset_dac
 
 * small-signal probe of the filter: AC current into the diode node
 iac 0 xdut.nx dc 0 ac 1u

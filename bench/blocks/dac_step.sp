@@ -22,7 +22,7 @@ rsn inn fn 50
 
 xdut fp fn dp dn qp qn vctrl qcm ibn1 vdd 0 doublet
 xcm qcm vcmq vctrl ibn2 vdd 0 load_cmfb
-xdac dp1 dn1 t0 t1 t2 t3 t4 t5 cm ibn3 vddac 0 offset_dac
+xdac dp1 dn1 t0 t1 t2 t3 t4 t5 ibn3 vddac 0 offset_dac
 vdp dp dp1 0
 vdn dn dn1 0
 

@@ -1,13 +1,16 @@
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
-# settling of one copy: bias within 5% of its final value, both common modes within 50 mV
+# settling of one copy: both bias cores within 5% of their final values, both common modes within 50 mV
 proc settle {path from} {
-    lassign [measure::read_columns $path 6] time core - filter - quad
-    set final [lindex $core end]
-    set times [list \
-        [measure::settle_time $time $core $final [expr {0.05 * abs($final)}] $from] \
+    lassign [measure::read_columns $path 8] time core - reference - filter - quad
+    set times {}
+    foreach current [list $core $reference] {
+        set final [lindex $current end]
+        lappend times [measure::settle_time $time $current $final [expr {0.05 * abs($final)}] $from]
+    }
+    lappend times \
         [measure::settle_time $time $filter 0 0.05 $from] \
-        [measure::settle_time $time $quad 0 0.05 $from]]
+        [measure::settle_time $time $quad 0 0.05 $from]
     return [tcl::mathfunc::max {*}$times]
 }
 
