@@ -142,11 +142,11 @@ C {lab_pin.sym} 1500 470 0 0 {name=l81 lab=QN}
 C {lab_pin.sym} 1500 530 0 0 {name=l82 lab=QCM}
 C {lab_pin.sym} 1480 500 0 0 {name=l83 lab=VSS}
 T {CM sense, 48 kohm} 1540 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1800 470 0 0 {name=l84 lab=QP}
 C {lab_pin.sym} 1800 530 0 0 {name=l85 lab=VCTRL}
 T {3.6 pF, CM loop Miller} 1840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 500 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 500 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {lab_pin.sym} 2100 470 0 0 {name=l86 lab=QN}
 C {lab_pin.sym} 2100 530 0 0 {name=l87 lab=VCTRL}
 T {3.6 pF, CM loop Miller} 2140 540 0 0 0.2 0.2 {}
@@ -174,16 +174,16 @@ C {lab_pin.sym} 920 780 0 0 {name=l101 lab=VSS}
 C {lab_pin.sym} 880 750 0 0 {name=l102 lab=BL}
 C {lab_pin.sym} 920 750 0 0 {name=l103 lab=VSS}
 T {tail fingers and density, 200 uA} 940 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RSK1 W=5.73 L=5.4 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RSK1 W=5.73 L=5.4 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 0 970 0 0 {name=l111 lab=SKP}
 C {lab_pin.sym} 0 1030 0 0 {name=l112 lab=VSS}
 C {lab_pin.sym} -20 1000 0 0 {name=l113 lab=VSS}
-T {120 mV, cuts sink noise} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=RSK2 W=5.73 L=5.4 model=res_high_po spiceprefix=X mult=4}
+T {60 mV, cuts sink noise} 40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=RSK2 W=5.73 L=5.4 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 400 970 0 0 {name=l114 lab=SKN}
 C {lab_pin.sym} 400 1030 0 0 {name=l115 lab=VSS}
 C {lab_pin.sym} 380 1000 0 0 {name=l116 lab=VSS}
-T {120 mV, cuts sink noise} 440 1040 0 0 0.2 0.2 {}
+T {60 mV, cuts sink noise} 440 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MP3 L=4 W=100 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1030 0 0 {name=l117 lab=BS}
 C {lab_pin.sym} 780 1000 0 0 {name=l118 lab=PR}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 1180 1000 0 0 {name=l122 lab=BS}
 C {lab_pin.sym} 1220 1030 0 0 {name=l123 lab=SDS}
 C {lab_pin.sym} 1220 1000 0 0 {name=l124 lab=VSS}
 T {1/32 of a sink} 1240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RDS W=5.73 L=43 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RDS W=5.73 L=21.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 970 0 0 {name=l125 lab=SDS}
 C {lab_pin.sym} 1600 1030 0 0 {name=l126 lab=VSS}
 C {lab_pin.sym} 1580 1000 0 0 {name=l127 lab=VSS}
