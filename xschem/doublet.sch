@@ -145,11 +145,11 @@ T {CM sense, 48 kohm} 1540 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 500 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1800 470 0 0 {name=l84 lab=QP}
 C {lab_pin.sym} 1800 530 0 0 {name=l85 lab=VCTRL}
-T {3.6 pF, CM loop Miller} 1840 540 0 0 0.2 0.2 {}
+T {5.4 pF, CM loop Miller} 1840 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 500 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 C {lab_pin.sym} 2100 470 0 0 {name=l86 lab=QN}
 C {lab_pin.sym} 2100 530 0 0 {name=l87 lab=VCTRL}
-T {3.6 pF, CM loop Miller} 2140 540 0 0 0.2 0.2 {}
+T {5.4 pF, CM loop Miller} 2140 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=MX L=4 W=64 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 720 0 0 {name=l88 lab=PR}
 C {lab_pin.sym} 20 780 0 0 {name=l89 lab=VSS}
