@@ -21,8 +21,10 @@ Load common-mode loop unstable
 
 DAC step off over supply and temperature
   With the replica driven from a divider of VDD, the step moved −11% at 1.62 V and −40 C and +14% at
-  1.98 V and 125 C. The drive now comes from a tap on a string from VCMF, which tracks the input devices,
-  and the step stays within 3%.
+  1.98 V and 125 C. The drive then came from a tap on a string from VCMF, and the step stayed within 3% at
+  1.8 V and 27 C only. VCMF followed the constant-gm current, so the ``dac`` bench gave 0.875 mV at
+  slow_cold and 1.264 mV at fast_hot. The replica is now driven by a current from the reference core
+  through a resistor of its own (see "DAC step spread with the reference core").
 
 DAC step off at the major carry
   With one device per binary group (fingers scaled), the step across the 31 to 32 carry was 12% off at the
@@ -67,6 +69,28 @@ Bench: trim searched at the corner's supply and temperature
 Device width limit
   ngspice found no model for a single instance wider than about 1000 µm in total ("could not find a valid
   modelname"). The OTA's tail, PMOS tops and output capacitors are therefore equal parallel copies.
+
+Transconductor CM error after the bias split
+  With the doublet's tails and sinks moved to the reference core and the load CM amplifier left on the
+  constant-gm core, the amplifier's balanced output no longer matched the load current that the doublet
+  needs, and Q sat 55 mV under VCMQ at tt (``gain`` at tt). The amplifier's bias now comes from the
+  reference core too, and Q sits within 8 mV of VCMQ at every corner at the operating point.
+
+DAC step spread with the reference core
+  The first cut of the reference core (PMOS mirrors 2 µm long, the VBE copy device sized like the PTAT
+  pair) moved its I·R product by 9% between 1.62 and 1.98 V, and the ``dac`` bench step ran from 0.898 to
+  1.036 mV. The DAC's own mirrors (unit sinks 4 µm long, replica loads 2 µm) added about 3% between the
+  corners. The reference's mirrors are now 6 µm long, the VBE copy device is wider and its PMOS diode
+  twice as wide so it stays saturated at 1.62 V and −40 C, RZ2 sets a flat temperature coefficient, and
+  the DAC's unit sinks and replica loads are 8 and 4 µm long. The step now reads 0.956 to 1.036 mV over the
+  five corners, inside the band of 0.952 to 1.045 mV that the ±10% step and the ±30 mV range allow
+  together.
+
+IM3 cost of the sink degeneration
+  Degenerating the fold sinks with 120 mV of res_high_po cut their noise and brought ``noise`` at slow_hot
+  from 30.62 to 28.91 nV/√Hz, but the sinks then ran close to triode at the signal peaks and ``im3`` at
+  slow_hot fell from −50.6 to −47.0 dBc. The degeneration is now 60 mV: noise 29.19 nV/√Hz and IM3
+  −48.7 dBc at slow_hot, before the filter's share was reduced.
 
 Still open
   Three rows miss at one corner each in the whole sign-off run: IM3 at slow_cold (−39.97 dBc), where the
