@@ -1,5 +1,6 @@
 # Stability bench: loop gains by double injection (voltage, then current) at each break of the channel
 source [file join [file dirname [info script]] .. lib measure.tcl]
+source [file join [file dirname [info script]] .. lib step.tcl]
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set folder $env(SIGNOFF_DIR)
@@ -92,19 +93,37 @@ if {[llength $filter_breaks] != 6 || [llength $channel_breaks] != 1} {
     exit 1
 }
 
-# loops: name, parent instance path, sides, and the breaks they use
+# loops: name, parent instance path, and the breaks they use, each with the sign of its injection
+proc signed {items sign} {
+    return [lmap item $items {list {*}$item $sign}]
+}
 set loops {}
 foreach instance [lsort -unique [lmap item $filter_breaks {lindex $item 0}]] {
     set items [lsearch -all -inline -index 0 $filter_breaks $instance]
-    lappend loops [list ${instance}_out xdut.xfilter [lsearch -all -inline -index 1 -regexp $items {^[pn]$}]]
-    lappend loops [list ${instance}_cm xdut.xfilter [lsearch -all -inline -index 1 $items c]]
+    lappend loops [list ${instance}_out xdut.xfilter [concat \
+        [signed [lsearch -all -inline -index 1 $items p] 1] [signed [lsearch -all -inline -index 1 $items n] -1]]]
+    lappend loops [list ${instance}_cm xdut.xfilter [signed [lsearch -all -inline -index 1 $items c] 1]]
 }
-lappend loops [list load_cm xdut $channel_breaks]
 
-# difference of the P and N sides, or the single side
+# Both CM loops broken together: the OTAs' CM loops share the filter network, and each single break leaves
+# the other OTA's CMFB closed, where it takes up part of the error and hides the joint mode.
+set common [lsearch -all -inline -index 1 $filter_breaks c]
+lappend loops [list cm_joint xdut.xfilter [signed $common 1]]
+lappend loops [list cm_opposed xdut.xfilter [list [list {*}[lindex $common 0] 1] [list {*}[lindex $common 1] -1]]]
+lappend loops [list load_cm xdut [signed $channel_breaks 1]]
+
+# signed sum over the breaks of a loop
 proc sides {items format} {
-    set terms [lmap item $items {format $format {*}$item}]
-    return [join $terms " - "]
+    set text ""
+    foreach item $items {
+        set term [format $format {*}$item]
+        if {$text eq ""} {
+            set text [expr {[lindex $item end] < 0 ? "-$term" : $term}]
+        } else {
+            append text [expr {[lindex $item end] < 0 ? " - " : " + "}] $term
+        }
+    }
+    return $text
 }
 
 # control: a voltage run and a current run per loop, then T = (Tv Ti - 1) / (Tv + Ti + 2)
@@ -113,11 +132,10 @@ set run 0
 foreach loop $loops {
     lassign $loop name parent items
     foreach item $items {
-        lassign $item instance tag
-        if {$tag eq "n"} {
-            lappend control "alter @v.$parent.vby_${instance}_n\[acphase\] = 180" \
-                "alter @i.$parent.ibi_${instance}_n\[acphase\] = 180"
-        }
+        lassign $item instance tag - - sign
+        set phase [expr {$sign < 0 ? 180 : 0}]
+        lappend control "alter @v.$parent.vby_${instance}_$tag\[acphase\] = $phase" \
+            "alter @i.$parent.ibi_${instance}_$tag\[acphase\] = $phase"
     }
 
     foreach item $items {
@@ -153,27 +171,43 @@ foreach loop $loops {
 }
 
 # the channel with the quad held static, inputs at VCM, code 32, the next stage as load
-set deck [list "* stability loops of dumtanh" \
-    ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
-    [string tolower [join $filter \n]] [string tolower [join $channel \n]] \
-    "vdd vdd 0 {vdd}" \
-    "vlop lop_s 0 {vdd}" "rlop lop_s lop 50" "rlon 0 lon 50" \
-    "ecm cm 0 vcm 0 1" "rinp cm inp 50" "rinn cm inn 50" \
-    "vt5 t5 0 {vdd}" "rt5 t5 trim5 1k" "rt0 0 tz 1k" \
-    "xdut inp inn vcm lop lon outp outn trim5 tz tz tz tz tz vdd 0 dumtanh" \
-    "rload outp outn 100" "clp outp 0 0.25p" "cln outn 0 0.25p" \
-    ".control" "set num_threads=1" "op" {*}$control "rusage all" ".endc" ".end"]
-set work [file join $folder loops]
-file mkdir $work
-set channel_file [open [file join $work run.sp] w]
-puts $channel_file [join $deck \n]
-close $channel_file
-set status [catch {exec sh -c "cd '$work' && ngspice -b run.sp > run.log 2>&1"} message]
-set log [slurp [file join $work run.log]]
-if {$status || [regexp -line -nocase {^(error|.*fatal|.*singular matrix).*$} $log error]} {
-    puts stderr "stability: ngspice failed: [expr {$status ? $message : $error}]"
-    exit 1
+proc channel_deck {title source control} {
+    global env filter channel
+    return [list "* $title" \
+        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+        [string tolower [join $filter \n]] [string tolower [join $channel \n]] \
+        "vdd vdd 0 {vdd}" \
+        "vlop lop_s 0 {vdd}" "rlop lop_s lop 50" "rlon 0 lon 50" \
+        "ecm cm0 0 vcm 0 1" {*}$source "rinp cm inp 50" "rinn cm inn 50" \
+        "vt5 t5 0 {vdd}" "rt5 t5 trim5 1k" "rt0 0 tz 1k" \
+        "xdut inp inn vcm lop lon outp outn trim5 tz tz tz tz tz vdd 0 dumtanh" \
+        "rload outp outn 100" "clp outp 0 0.25p" "cln outn 0 0.25p" \
+        ".control" "set num_threads=1" {*}$control "rusage all" ".endc" ".end"]
 }
+
+proc run_deck {work lines} {
+    file mkdir $work
+    set channel_file [open [file join $work run.sp] w]
+    puts $channel_file [join $lines \n]
+    close $channel_file
+    set status [catch {exec sh -c "cd '$work' && ngspice -b run.sp > run.log 2>&1"} message]
+    set log [slurp [file join $work run.log]]
+    if {$status || [regexp -line -nocase {^(error|.*fatal|.*singular matrix).*$} $log error]} {
+        puts stderr "stability: ngspice failed in $work: [expr {$status ? $message : $error}]"
+        exit 1
+    }
+}
+
+set work [file join $folder loops]
+run_deck $work [channel_deck "stability loops of dumtanh" [list "vstep cm cm0 dc 0"] [list "op" {*}$control]]
+
+# closed-loop CM step: 20 mV at the input through the source resistors, 1 ns edge at 100 ns
+set step_start 100e-9
+set step_work [file join $folder step]
+run_deck $step_work [channel_deck "common-mode step of dumtanh" \
+    [list "vstep cm cm0 pwl(0 0 100n 0 101n 20m)" ".options reltol=1e-5 vntol=1e-8"] \
+    [list "save xdut.fp xdut.fn" "tran 0.05n 600n 0 0.05n" \
+        "let fcm = 0.5*(v(xdut.fp)+v(xdut.fn))" "wrdata filter_cm fcm"]]
 
 # phase margins
 set margins [dict create]
@@ -190,7 +224,21 @@ foreach loop $loops {
     puts [format "pm_%s_deg = %.2f" $name $margin]
 }
 set out [lmap name [dict keys $margins] {expr {[string match *_out $name] ? [dict get $margins $name] : [continue]}}]
-set filter_cm [lmap name [dict keys $margins] {expr {[string match x*_cm $name] ? [dict get $margins $name] : [continue]}}]
+set filter_cm [lmap name [dict keys $margins] {expr {[regexp {^(x.*|cm_.*)_cm$|^cm_} $name] ? [dict get $margins $name] : [continue]}}]
 puts [format "filter_pm_deg = %.2f" [tcl::mathfunc::min {*}$out]]
 puts [format "filter_cm_pm_deg = %.2f" [tcl::mathfunc::min {*}$filter_cm]]
+
+# the step reading beside it: decay per cycle and the margin of a second-order loop with that damping
+lassign [measure::read_columns [file join $step_work filter_cm] 2] times values
+# a step too well damped to ring is noted, any other failure stops the bench
+if {[catch {step::ringing $times $values $step_start} ringing]} {
+    puts stderr "stability: filter CM step: $ringing"
+    if {![string match "no ringing*" $ringing]} {
+        exit 1
+    }
+} else {
+    puts [format "filter_cm_step_decay = %.2f" [dict get $ringing decay]]
+    puts [format "filter_cm_step_pm_deg = %.2f" [dict get $ringing margin_deg]]
+    puts [format "filter_cm_step_mhz = %.2f" [expr {[dict get $ringing frequency] / 1e6}]]
+}
 puts [format "gm_cm_pm_deg = %.2f" [dict get $margins load_cm]]
