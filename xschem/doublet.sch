@@ -105,14 +105,14 @@ C {lab_pin.sym} 1820 250 0 0 {name=l58 lab=VDD}
 T {fold, VSG ~0.7 V at 1.6 mA} 1840 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 250 0 0 {name=MS1 L=4 W=5120 nf=256 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 220 0 0 {name=l59 lab=QP}
-C {lab_pin.sym} 2120 280 0 0 {name=l60 lab=SKP}
-C {lab_pin.sym} 2080 250 0 0 {name=l61 lab=BS}
+C {lab_pin.sym} 2120 280 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 2080 250 0 0 {name=l61 lab=BL}
 C {lab_pin.sym} 2120 250 0 0 {name=l62 lab=VSS}
 T {1.6 mA sink, covers the swing} 2140 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MS2 L=4 W=5120 nf=256 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l63 lab=QN}
-C {lab_pin.sym} 20 530 0 0 {name=l64 lab=SKN}
-C {lab_pin.sym} -20 500 0 0 {name=l65 lab=BS}
+C {lab_pin.sym} 20 530 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} -20 500 0 0 {name=l65 lab=BL}
 C {lab_pin.sym} 20 500 0 0 {name=l66 lab=VSS}
 T {1.6 mA sink, covers the swing} 40 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 500 0 0 {name=R3 W=1.41 L=48 model=res_high_po spiceprefix=X mult=1}
@@ -174,30 +174,3 @@ C {lab_pin.sym} 920 780 0 0 {name=l101 lab=VSS}
 C {lab_pin.sym} 880 750 0 0 {name=l102 lab=BL}
 C {lab_pin.sym} 920 750 0 0 {name=l103 lab=VSS}
 T {tail fingers and density, 200 uA} 940 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RSK1 W=5.73 L=5.4 model=res_high_po spiceprefix=X mult=8}
-C {lab_pin.sym} 0 970 0 0 {name=l111 lab=SKP}
-C {lab_pin.sym} 0 1030 0 0 {name=l112 lab=VSS}
-C {lab_pin.sym} -20 1000 0 0 {name=l113 lab=VSS}
-T {60 mV, cuts sink noise} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=RSK2 W=5.73 L=5.4 model=res_high_po spiceprefix=X mult=8}
-C {lab_pin.sym} 400 970 0 0 {name=l114 lab=SKN}
-C {lab_pin.sym} 400 1030 0 0 {name=l115 lab=VSS}
-C {lab_pin.sym} 380 1000 0 0 {name=l116 lab=VSS}
-T {60 mV, cuts sink noise} 440 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1000 0 0 {name=MP3 L=4 W=100 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 1030 0 0 {name=l117 lab=BS}
-C {lab_pin.sym} 780 1000 0 0 {name=l118 lab=PR}
-C {lab_pin.sym} 820 970 0 0 {name=l119 lab=VDD}
-C {lab_pin.sym} 820 1000 0 0 {name=l120 lab=VDD}
-T {50 uA to the sink reference} 840 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MDS L=4 W=160 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 0 {name=l121 lab=BS}
-C {lab_pin.sym} 1180 1000 0 0 {name=l122 lab=BS}
-C {lab_pin.sym} 1220 1030 0 0 {name=l123 lab=SDS}
-C {lab_pin.sym} 1220 1000 0 0 {name=l124 lab=VSS}
-T {1/32 of a sink} 1240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=RDS W=5.73 L=21.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 970 0 0 {name=l125 lab=SDS}
-C {lab_pin.sym} 1600 1030 0 0 {name=l126 lab=VSS}
-C {lab_pin.sym} 1580 1000 0 0 {name=l127 lab=VSS}
-T {32 x RSK} 1640 1040 0 0 0.2 0.2 {}
