@@ -89,8 +89,40 @@ DAC step spread with the reference core
 IM3 cost of the sink degeneration
   Degenerating the fold sinks with 120 mV of res_high_po cut their noise and brought ``noise`` at slow_hot
   from 30.62 to 28.91 nV/√Hz, but the sinks then ran close to triode at the signal peaks and ``im3`` at
-  slow_hot fell from −50.6 to −47.0 dBc. The degeneration is now 60 mV: noise 29.19 nV/√Hz and IM3
-  −48.7 dBc at slow_hot, before the filter's share was reduced.
+  slow_hot fell from −50.6 to −47.0 dBc. At 60 mV the figures were 29.19 nV/√Hz and −48.7 dBc. Once the
+  filter's resistors were scaled down (below), the noise row had room, and the sinks are undegenerated
+  again: ``noise`` at slow_hot reads 26.47 nV/√Hz.
+
+Filter CM margin read from single breaks
+  Each break of one OTA's CM loop left the other OTA's CM loop closed, and the closed loop took up part of
+  the error, so the stability bench read 59.2° at tt and 37.7° at fast_hot while a 20 mV CM step rang with
+  a decay of 7.2 and 3.15 per cycle (about 33° and 20° for a second-order loop). The two loops couple
+  through the filter resistors with off-diagonal return ratios near half the diagonal ones. The bench now
+  also breaks both loops together, in phase and opposed, and takes the least; the in-phase figure equals
+  the worse eigenvalue of the 2×2 return-ratio matrix within 0.3° in development runs.
+
+Filter CM loop under-damped
+  The in-phase CM loop crossed near 30 MHz, beside the pole of the CM control gates (4 µm long) and the lag
+  of the sense node. The CM gain was cut three times by splitting the error amplifier's load, and 1 pF
+  capacitors across the sense resistors cancel the sense lag. The joint break reads 59° or more at every
+  corner.
+
+OTA headroom against the new VCMF
+  With VCMF near 0.76 V at fast_hot the NMOS cascodes fell to −188 mV and the tail to −55 mV, and with
+  VCMF near 1.04 V at slow_cold the cascode bias from a regular-VT diode overshot the tops by about
+  100 mV, since the difference of the two thresholds does not track VDSAT. The NMOS mirrors run at a
+  quarter of their former density, the NMOS cascodes are three times wider, and an lvt diode of the
+  cascodes' own type sets PCAS (wide-swing bias).
+
+Tail ratio slip in the OTA
+  Widening the OTA tail without its diode raised it to 3.2 mA, starved the cascodes and pulled the filter
+  output CM to 0.77 V at slow_cold in a development run. Every mirror of the OTA's bias pin now scales
+  with its diode.
+
+Filter noise
+  The filter resistors gave 443 nV²/Hz at slow_hot, most of it from the second integrator's input
+  resistors weighted by RF/RQ. Every filter resistor is 0.7 times its former value and the capacitors
+  1.46 times larger, with more OTA gm.
 
 Still open
   Three rows miss at one corner each in the whole sign-off run: IM3 at slow_cold (−39.97 dBc), where the
