@@ -316,7 +316,7 @@ C {lab_pin.sym} 780 2000 0 0 {name=l410 lab=PDA}
 C {lab_pin.sym} 820 1970 0 0 {name=l411 lab=VDD}
 C {lab_pin.sym} 820 2000 0 0 {name=l412 lab=VDD}
 T {25 uA into VCMD} 840 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RCD W=0.69 L=36 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RCD W=0.69 L=37.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1970 0 0 {name=l413 lab=VCMD}
 C {lab_pin.sym} 1200 2030 0 0 {name=l414 lab=VXD}
 C {lab_pin.sym} 1180 2000 0 0 {name=l415 lab=VSS}
@@ -327,7 +327,7 @@ C {lab_pin.sym} 1580 2000 0 0 {name=l417 lab=VXD}
 C {lab_pin.sym} 1620 2030 0 0 {name=l418 lab=VSS}
 C {lab_pin.sym} 1620 2000 0 0 {name=l419 lab=VSS}
 T {input device density, 20 uA} 1640 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 2000 0 0 {name=RDD W=0.69 L=40.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 2000 0 0 {name=RDD W=0.69 L=40.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1970 0 0 {name=l420 lab=VCMD}
 C {lab_pin.sym} 2000 2030 0 0 {name=l421 lab=FNR}
 C {lab_pin.sym} 1980 2000 0 0 {name=l422 lab=VSS}
