@@ -56,5 +56,17 @@ cputime:
 model acpr datasheet:
 	@echo "make $@: the behavioural model is not built yet (signoff/pending lists it)"; exit 1
 
+# drawn cells from their Magic scripts
+LAYOUTS := mixer_quad
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1
+	@grep -q '^$*: ' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
+	@grep '^$*: ' build/layout/$*.log
+
 clean:
 	rm -rf build

@@ -4,34 +4,53 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 0 0 0 {name=p0 lab=QP}
-C {ipin.sym} -300 30 0 0 {name=p1 lab=QN}
-C {ipin.sym} -300 60 0 0 {name=p2 lab=GP}
-C {ipin.sym} -300 90 0 0 {name=p3 lab=GN}
-C {opin.sym} -300 120 0 0 {name=p4 lab=OUTP}
-C {opin.sym} -300 150 0 0 {name=p5 lab=OUTN}
-C {iopin.sym} -300 180 0 0 {name=p6 lab=VSS}
+T {double-balanced quad: GP closes M1 and M2 (straight), GN closes M3 and M4 (crossed)} -60 -230 0 0 0.3 0.3 {}
+C {ipin.sym} 120 -160 0 0 {name=p0 lab=QP}
+C {ipin.sym} 520 -160 0 0 {name=p1 lab=QN}
+C {ipin.sym} -100 290 0 0 {name=p2 lab=GP}
+C {ipin.sym} -100 330 0 0 {name=p3 lab=GN}
+C {opin.sym} 20 180 0 0 {name=p4 lab=OUTP}
+C {opin.sym} 620 180 0 0 {name=p5 lab=OUTN}
+C {iopin.sym} 760 0 0 0 {name=p6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=24 nf=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=QP}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=OUTP}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {Ron under 60 ohm at slow_cold} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=24 nf=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=QN}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=GP}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=OUTN}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-T {Ron under 60 ohm at slow_cold} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=0.15 W=24 nf=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=QP}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=GN}
-C {lab_pin.sym} 820 30 0 0 {name=l11 lab=OUTN}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
-T {Ron under 60 ohm at slow_cold} 840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=24 nf=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=QN}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=GN}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=OUTP}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
-T {Ron under 60 ohm at slow_cold} 1240 40 0 0 0.2 0.2 {}
+T {Ron under 60 ohm at slow_cold} 30 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M3 L=0.15 W=24 nf=8 model=nfet_01v8 spiceprefix=X}
+T {Ron under 60 ohm at slow_cold} 230 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M4 L=0.15 W=24 nf=8 model=nfet_01v8 spiceprefix=X}
+T {Ron under 60 ohm at slow_cold} 430 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=24 nf=8 model=nfet_01v8 spiceprefix=X}
+T {Ron under 60 ohm at slow_cold} 630 -50 0 0 0.2 0.2 {}
+N 20 -30 20 -100 {lab=QP}
+N 220 -30 220 -100 {lab=QP}
+N 20 -100 220 -100 {lab=QP}
+N 120 -100 120 -160 {lab=QP}
+N 420 -30 420 -100 {lab=QN}
+N 620 -30 620 -100 {lab=QN}
+N 420 -100 620 -100 {lab=QN}
+N 520 -100 520 -160 {lab=QN}
+N 20 30 20 180 {lab=OUTP}
+N 420 30 420 150 {lab=OUTP}
+N 20 150 420 150 {lab=OUTP}
+N 220 30 220 120 {lab=OUTN}
+N 620 30 620 180 {lab=OUTN}
+N 220 120 620 120 {lab=OUTN}
+N -20 0 -60 0 {lab=GP}
+N -60 0 -60 290 {lab=GP}
+N -100 290 540 290 {lab=GP}
+N 580 0 540 0 {lab=GP}
+N 540 0 540 290 {lab=GP}
+N 180 0 140 0 {lab=GN}
+N 140 0 140 330 {lab=GN}
+N -100 330 340 330 {lab=GN}
+N 380 0 340 0 {lab=GN}
+N 340 0 340 330 {lab=GN}
+N 20 0 60 0 {lab=VSS}
+N 60 0 60 60 {lab=VSS}
+N 220 0 260 0 {lab=VSS}
+N 260 0 260 60 {lab=VSS}
+N 420 0 460 0 {lab=VSS}
+N 460 0 460 60 {lab=VSS}
+N 620 0 660 0 {lab=VSS}
+N 660 0 660 60 {lab=VSS}
+N 60 60 760 60 {lab=VSS}
+N 760 0 760 60 {lab=VSS}
