@@ -57,7 +57,7 @@ model acpr datasheet:
 	@echo "make $@: the behavioural model is not built yet (signoff/pending lists it)"; exit 1
 
 # drawn cells from their Magic scripts
-LAYOUTS := mixer_quad
+LAYOUTS := mixer_quad doublet
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 layout: $(LAYOUTS:%=build/layout/%.gds)

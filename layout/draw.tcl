@@ -101,8 +101,8 @@ proc mos_unit {cell type w l nf} {
     # drain and source bars
     set xlo [expr {[lindex $xs 0] - 40}]
     set xhi [expr {[lindex $xs end] + 40}]
-    set dy1 20; set dy2 [expr {$hw - 6}]
-    set sy1 [expr {-$hw + 6}]; set sy2 -20
+    set dy1 30; set dy2 [expr {$hw - 6}]
+    set sy1 [expr {-$hw + 6}]; set sy2 -30
     set i 0
     foreach x $xs {
         if {$i % 2} { set y1 $dy1; set y2 $dy2 } else { set y1 $sy1; set y2 $sy2 }
@@ -133,4 +133,204 @@ proc flat_check {cell} {
     extract all
     ext2spice lvs
     ext2spice -o ${cell}_flat.spice
+}
+
+# ---- rows of units joined through channels (used by the doublet) ----
+# A unit is a cell with terminals; each terminal has an anchor (x y layer) from
+# which a metal3 stub rises to the terminal's net track in the channel above
+# the row. Tracks are metal4; nets that span rows meet on metal3 trunks at the
+# left of the rows.
+
+proc bbox_of {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# MOS unit: terminals D G S B
+proc unit_mos {cell type w l nf} {
+    set g [mos_unit $cell $type $w $l $nf]
+    lassign [dict get $g bbox] bx1 by1 bx2 by2
+    lassign [dict get $g col] cx1 cx2
+    lassign [dict get $g gate] gy1 gy2
+    lassign [dict get $g drain] dx1 dy1 dx2 dy2
+    lassign [dict get $g source] sx1 sy1 sx2 sy2
+    lassign [dict get $g ring] rx1 ry1 rx2 ry2
+    set xd [expr {$dx1 + 40}]
+    set xs [expr {$xd + 160}]
+    set xb [expr {max($rx2 - 200, $xs + 160)}]
+    load $cell
+    # bars long enough for both anchors; ring side widened for a via
+    paint_box metal2 $dx1 $dy1 [expr {max($dx2, $xs + 40)}] $dy2
+    paint_box metal2 $sx1 $sy1 [expr {max($sx2, $xs + 40)}] $sy2
+    save $cell
+    return [dict create cell $cell bbox [list $bx1 $by1 $bx2 $by2] well [string match *pfet* $type] \
+        terms [dict create \
+            G [list [expr {($cx1 + $cx2) / 2}] [expr {$gy2 - 32}] metal1] \
+            D [list $xd [expr {($dy1 + $dy2) / 2}] metal2] \
+            S [list $xs [expr {($sy1 + $sy2) / 2}] metal2] \
+            B [list $xb [expr {($ry1 + $ry2) / 2}] metal1]]]
+}
+
+# res_high_po unit, turned to lie along x: terminals A (left end) and Z (right end)
+proc unit_res {cell w l} {
+    set type [dict get {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} $w]
+    set type sky130_fd_pr__res_high_po_$type
+    set p [dict merge [sky130::${type}_defaults] [list w $w l $l]]
+    set dev ${cell}_dev
+    cellname create $dev
+    load $dev
+    sky130::${type}_draw $p
+    property library sky130
+    property gencell $type
+    property parameters $p
+    save $dev
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    set ys {}
+    foreach r [mag_rects $dev.mag xpolycontact] { lappend ys [expr {([lindex $r 1] + [lindex $r 3]) / 2}] }
+    set yp [tcl::mathfunc::max {*}$ys]
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    getcell $dev 90 child 0 0 parent 0 0
+    save $cell
+    return [dict create cell $cell bbox [list -$by2 -$bx2 $by2 $bx2] well 0 \
+        terms [dict create A [list -$yp 0 metal1] Z [list $yp 0 metal1]]]
+}
+
+# MIM unit: terminals T (top plate, metal4 tab up to a via3) and M (bottom plate metal3)
+proc unit_mim {cell w l} {
+    set type sky130_fd_pr__cap_mim_m3_1
+    set p [dict merge [sky130::${type}_defaults] [list w $w l $l]]
+    set dev ${cell}_dev
+    cellname create $dev
+    load $dev
+    sky130::${type}_draw $p
+    property library sky130
+    property gencell $type
+    property parameters $p
+    save $dev
+    set m3 [bbox_of [mag_rects $dev.mag metal3]]
+    set cm [bbox_of [mag_rects $dev.mag mimcap]]
+    lassign $m3 mx1 my1 mx2 my2
+    lassign $cm cx1 cy1 cx2 cy2
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    getcell $dev child 0 0 parent 0 0
+    set xt [expr {$cx1 + 300}]
+    set yt [expr {$cy2 + 340}]
+    paint_box metal4 [expr {$xt - 50}] [expr {$cy2 - 200}] [expr {$xt + 50}] [expr {$yt + 50}]
+    paint_box via3 [expr {$xt - 32}] [expr {$yt - 32}] [expr {$xt + 32}] [expr {$yt + 32}]
+    paint_box metal3 [expr {$xt - 45}] [expr {$yt - 45}] [expr {$xt + 45}] [expr {$yt + 45}]
+    set xm [expr {$cx2 - 600}]
+    save $cell
+    return [dict create cell $cell bbox [list [expr {$mx1 - 300}] $my1 [expr {$mx2 + 300}] [expr {$yt + 60}]] well 0 \
+        terms [dict create T [list $xt $yt metal3] M [list $xm [expr {$my2 - 60}] metal3]]]
+}
+
+# via stack from an anchor's layer up to metal3
+proc stack_to_m3 {x y layer} {
+    if {$layer eq "metal1"} {
+        paint_box metal1 [expr {$x - 30}] [expr {$y - 32}] [expr {$x + 30}] [expr {$y + 32}]
+        paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+        set layer metal2
+    }
+    if {$layer eq "metal2"} {
+        paint_box metal2 [expr {$x - 40}] [expr {$y - 30}] [expr {$x + 40}] [expr {$y + 30}]
+        paint_box via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+        paint_box metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    }
+}
+proc via3_at {x y} {
+    paint_box via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    paint_box metal3 [expr {$x - 45}] [expr {$y - 45}] [expr {$x + 45}] [expr {$y + 45}]
+    paint_box metal4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+}
+
+# Place one row at bottom y0, left edge x0. items: {name unit nets} with unit a
+# dict from unit_* and nets a dict terminal -> net. Returns the top of the channel.
+# Records tracks in ::tracks(net) as {y x1 x2} lists for the trunks.
+set ::track_pitch 160
+proc place_row {items x0 y0 gap} {
+    set x $x0
+    set stubs {}
+    set top -1e9
+    set wells {}
+    foreach item $items {
+        lassign $item name u nets
+        lassign [dict get $u bbox] bx1 by1 bx2 by2
+        if {$name eq "-"} { set x [expr {$x + $bx2 - $bx1 + $gap}]; continue }
+        set ox [expr {$x - $bx1}]
+        set oy [expr {$y0 - $by1}]
+        box values 0 0 0 0
+        getcell [dict get $u cell] child 0 0 parent $ox $oy
+        identify $name
+        if {[dict get $u well]} { lappend wells [list [expr {$x - 40}] [expr {$y0 - 40}] [expr {$x + $bx2 - $bx1 + 40}] [expr {$y0 + $by2 - $by1 + 40}]] }
+        dict for {t net} $nets {
+            lassign [dict get $u terms $t] ax ay layer
+            lappend stubs [list $net [expr {$ox + $ax}] [expr {$oy + $ay}] $layer]
+        }
+        set top [expr {max($top, $y0 + $by2 - $by1)}]
+        set x [expr {$x + $bx2 - $bx1 + $gap}]
+    }
+    if {[llength $wells]} { paint_box nwell {*}[bbox_of $wells] }
+    # one track per net, in order of first use
+    set nets {}
+    foreach s $stubs { if {[lindex $s 0] ni $nets} { lappend nets [lindex $s 0] } }
+    set ybase [expr {$top + 300}]
+    set i 0
+    foreach net $nets {
+        set ty($net) [expr {$ybase + $i * $::track_pitch}]
+        set tx1($net) 1e9; set tx2($net) -1e9
+        incr i
+    }
+    foreach s $stubs {
+        lassign $s net sx sy layer
+        stack_to_m3 $sx $sy $layer
+        paint_box metal3 [expr {$sx - 40}] $sy [expr {$sx + 40}] $ty($net)
+        via3_at $sx $ty($net)
+        set tx1($net) [expr {min($tx1($net), $sx)}]
+        set tx2($net) [expr {max($tx2($net), $sx)}]
+    }
+    foreach net $nets {
+        lappend ::tracks($net) [list $ty($net) $tx1($net) $tx2($net)]
+    }
+    return [expr {$ybase + [llength $nets] * $::track_pitch + 200}]
+}
+
+# metal3 trunks at the left, one per net that has tracks in more than one row;
+# tracks run on to their trunk. Ports get a label on the trunk or the track.
+proc trunks {xright ports} {
+    set x $xright
+    foreach net [lsort [array names ::tracks]] {
+        set ts $::tracks($net)
+        if {[llength $ts] > 1} {
+            set x [expr {$x - $::track_pitch}]
+            set ylo 1e9; set yhi -1e9
+            foreach t $ts {
+                lassign $t y x1 x2
+                paint_box metal4 [expr {$x - 50}] [expr {$y - 40}] $x2 [expr {$y + 40}]
+                via3_at $x $y
+                set ylo [expr {min($ylo, $y)}]; set yhi [expr {max($yhi, $y)}]
+            }
+            paint_box metal3 [expr {$x - 40}] $ylo [expr {$x + 40}] $yhi
+            set lab [list metal3 [expr {$x - 40}] $ylo [expr {$x + 40}] [expr {$ylo + 80}]]
+        } else {
+            lassign [lindex $ts 0] y x1 x2
+            paint_box metal4 $x1 [expr {$y - 40}] $x2 [expr {$y + 40}]
+            set lab [list metal4 $x1 [expr {$y - 40}] [expr {$x1 + 80}] [expr {$y + 40}]]
+        }
+        if {$net in $ports} {
+            port_label $net {*}$lab
+        } else {
+            box values {*}[lrange $lab 1 end]
+            label $net c [lindex $lab 0]
+        }
+    }
 }

@@ -1,0 +1,160 @@
+# doublet: every device of build/xschem/doublet.spice in rows of units, wired
+# through metal4 channels above each row and metal3 trunks at the left.
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/doublet.tcl
+# Bottom to top: resistors; bias devices and the MIM capacitors; sinks;
+# tails; input array with the fold devices; PMOS bias; loads.
+
+# device sizes: type, W (um), L (um), nf, fingers per unit, nets D G S B
+set devices {
+    M1  nl 240  0.25 48  8  {DN FP S1P VSS}
+    M2  nl 960  0.25 192 8  {DP FN S1N VSS}
+    M3  nl 960  0.25 192 8  {DN FP S2P VSS}
+    M4  nl 240  0.25 48  8  {DP FN S2N VSS}
+    MT1 n  3200 4    160 8  {S1P BL VSS VSS}
+    MT2 n  3200 4    160 8  {S1N BL VSS VSS}
+    MT3 n  3200 4    160 8  {S2P BL VSS VSS}
+    MT4 n  3200 4    160 8  {S2N BL VSS VSS}
+    ML1 pl 8000 4    400 20 {DP VCTRL VDD VDD}
+    ML2 pl 8000 4    400 20 {DN VCTRL VDD VDD}
+    MF1 pl 800  0.5  80  10 {QP FB DP VDD}
+    MF2 pl 800  0.5  80  10 {QN FB DN VDD}
+    MS1 n  5120 4    256 8  {QP BS SKP VSS}
+    MS2 n  5120 4    256 8  {QN BS SKN VSS}
+    MF3 pl 20   0.5  2   2  {FB FB DR VDD}
+    MB1 n  128  4    16  8  {FB BL VSS VSS}
+    M0  n  64   4    8   8  {IBN IBN VSS VSS}
+    MX  n  64   4    8   8  {PR IBN VSS VSS}
+    MP1 pl 40   4    8   8  {PR PR VDD VDD}
+    MP2 pl 400  4    80  20 {BL PR VDD VDD}
+    MD  n  640  4    32  8  {BL BL VSS VSS}
+    MP3 pl 100  4    20  20 {BS PR VDD VDD}
+    MDS n  160  4    8   8  {BS BS SDS VSS}
+}
+# resistors: W, L, parallel count, nets; capacitors: W, L, parallel count, top, bottom
+set resistors {
+    R1   5.73 9    1 {S1N S1P}
+    R2   5.73 9    1 {S2N S2P}
+    R3   1.41 48   1 {DR VDD}
+    R4   0.69 100  1 {QCM QP}
+    R5   0.69 100  1 {QCM QN}
+    RSK1 5.73 5.4  8 {VSS SKP}
+    RSK2 5.73 5.4  8 {VSS SKN}
+    RDS  5.73 21.5 1 {VSS SDS}
+}
+set capacitors {
+    C1 30 30 3 QP VCTRL
+    C2 30 30 3 QN VCTRL
+}
+set ports {FP FN DP DN QP QN VCTRL QCM IBN VDD VSS}
+
+source layout/draw.tcl
+file mkdir build/layout
+cd build/layout
+snap internal
+
+set kit {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt pl sky130_fd_pr__pfet_01v8_lvt}
+array set unit {}
+array set count {}
+array set nets {}
+foreach {name type w l nf per terms} $devices {
+    set key ${type}_[expr {double($w) / $nf}]_${l}_$per
+    set key [string map {. p} $key]
+    if {![info exists unit($key)]} {
+        set unit($key) [unit_mos doublet_$key [dict get $kit $type] [expr {double($w) / $nf}] $l $per]
+    }
+    set devunit($name) $unit($key)
+    set count($name) [expr {$nf / $per}]
+    if {$nf % $per} { error "$name: nf $nf is no multiple of $per" }
+    set nets($name) [dict create D [lindex $terms 0] G [lindex $terms 1] S [lindex $terms 2] B [lindex $terms 3]]
+}
+proc items {name {n ""}} {
+    global devunit count nets
+    if {$n eq ""} { set n $count($name) }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out [list ${name}_$i $devunit($name) $nets($name)] }
+    return $out
+}
+
+# Common centroid over R rows of K places: each place and its point mirror
+# hold the same device, so every device's centroid is the array's centre.
+# Places are handed out in the order of the largest share still owed.
+proc centroid {R K names} {
+    global count devunit nets
+    set total [expr {$R * $K}]
+    set half [expr {$total / 2}]
+    foreach n $names { set owed($n) [expr {$count($n) / 2}]; set full($n) $owed($n); set used($n) 0 }
+    set places [lrepeat $total -]
+    for {set p 0} {$p < $half} {incr p} {
+        set best ""; set bestf -1
+        foreach n $names {
+            if {$owed($n) == 0} continue
+            set f [expr {double($owed($n)) / $full($n)}]
+            if {$f > $bestf} { set best $n; set bestf $f }
+        }
+        if {$best eq ""} continue
+        incr owed($best) -1
+        lset places $p $best
+        lset places [expr {$total - 1 - $p}] $best
+    }
+    set rows {}
+    for {set r 0} {$r < $R} {incr r} {
+        set row {}
+        for {set k 0} {$k < $K} {incr k} {
+            set n [lindex $places [expr {$r * $K + $k}]]
+            if {$n eq "-"} {
+                lappend row [list - $devunit([lindex $names 0]) {}]
+            } else {
+                lappend row [list ${n}_[incr used($n)] $devunit($n) $nets($n)]
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# passive units
+set resitems {}
+foreach {name w l m ends} $resistors {
+    set key res_[string map {. p} ${w}_$l]
+    if {![info exists unit($key)]} { set unit($key) [unit_res doublet_$key $w $l] }
+    for {set i 0} {$i < $m} {incr i} {
+        lappend resitems [list ${name}_$i $unit($key) [dict create A [lindex $ends 0] Z [lindex $ends 1]]]
+    }
+}
+set capitems {}
+foreach {name w l m top bottom} $capacitors {
+    set key mim_${w}_$l
+    if {![info exists unit($key)]} { set unit($key) [unit_mim doublet_$key $w $l] }
+    for {set i 0} {$i < $m} {incr i} {
+        lappend capitems [list ${name}_$i $unit($key) [dict create T $top M $bottom]]
+    }
+}
+
+cellname create doublet
+load doublet
+set gap 200
+set y 0
+set y [place_row $resitems 0 $y 300]
+set y [place_row [concat [items M0] [items MX] [items MB1] [items MD] [items MDS] $capitems] 0 $y 300]
+foreach row [centroid 4 16 {MS1 MS2}] { set y [place_row $row 0 $y $gap] }
+foreach row [centroid 5 16 {MT1 MT2 MT3 MT4}] { set y [place_row $row 0 $y $gap] }
+# input array: two rows, a dummy at each end; the fold pair beside it
+set dummy [list $devunit(M1) [dict create D VSS G VSS S VSS B VSS]]
+set inrows [centroid 2 30 {M1 M2 M3 M4}]
+set foldrows [centroid 2 8 {MF1 MF2}]
+foreach row $inrows frow $foldrows side {a b} {
+    set row [concat [list [list dummy_${side}0 {*}$dummy]] $row [list [list dummy_${side}1 {*}$dummy]] $frow]
+    set y [place_row $row 0 $y $gap]
+}
+set y [place_row [concat [items MF3] [items MP1] [items MP2] [items MP3]] 0 $y $gap]
+foreach row [centroid 6 7 {ML1 ML2}] { set y [place_row $row 0 $y $gap] }
+trunks -300 $ports
+
+save doublet
+select top cell
+lassign [box size] bw bh
+puts "doublet: [expr {$bw * 0.005}] x [expr {$bh * 0.005}] um"
+gds write doublet.gds
+if {[info exists env(LAYOUT_CHECK)]} { flat_check doublet }
+quit -noprompt
