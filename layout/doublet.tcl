@@ -2,6 +2,8 @@
 # through metal4 channels above each row and metal3 trunks at the left.
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/doublet.tcl
+# It writes build/layout/doublet.gds and doublet.spice, the extraction with
+# parallel fingers merged (2,800 fingers become about 50 devices).
 # Bottom to top: resistors; bias devices and the MIM capacitors; sinks;
 # tails; input array with the fold devices; PMOS bias; loads.
 
@@ -47,6 +49,7 @@ set capacitors {
     C2 30 30 3 QN VCTRL
 }
 set ports {FP FN DP DN QP QN VCTRL QCM IBN VDD VSS}
+set port_order $ports
 
 source layout/draw.tcl
 file mkdir build/layout
@@ -156,5 +159,6 @@ select top cell
 lassign [box size] bw bh
 puts "doublet: [expr {$bw * 0.005}] x [expr {$bh * 0.005}] um"
 gds write doublet.gds
+merged_netlist doublet
 if {[info exists env(LAYOUT_CHECK)]} { flat_check doublet }
 quit -noprompt

@@ -9,10 +9,15 @@ proc paint_box {layer x1 y1 x2 y2} {
 }
 
 # a port label on metal, over the given rectangle
+# (index from ::port_order when set, so the extracted .subckt keeps the schematic's order)
 proc port_label {name layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     label $name c $layer
-    port make
+    if {[info exists ::port_order]} {
+        port make [expr {[lsearch $::port_order $name] + 1}]
+    } else {
+        port make
+    }
 }
 
 # rectangles of one layer in a saved .mag file
@@ -333,4 +338,26 @@ proc trunks {xright ports} {
             label $net c [lindex $lab 0]
         }
     }
+}
+
+# extracted netlist with parallel fingers merged into one device with M, and
+# every wiring capacitance: the same circuit in far fewer devices to simulate
+proc merged_netlist {cell} {
+    load $cell
+    flatten ${cell}_flat
+    load ${cell}_flat
+    select top cell
+    extract all
+    ext2spice format ngspice
+    ext2spice scale off
+    ext2spice cthresh 0
+    ext2spice subcircuit top on
+    ext2spice merge aggressive
+    ext2spice -o ${cell}_flat.spice
+    set f [open ${cell}_flat.spice]
+    set text [string map [list "${cell}_flat " "$cell "] [read $f]]
+    close $f
+    set f [open $cell.spice w]
+    puts -nonewline $f $text
+    close $f
 }

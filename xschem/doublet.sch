@@ -19,31 +19,31 @@ C {iopin.sym} 1200 -700 0 0 {name=p11 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -620 0 0 {name=ML1 L=4 W=8000 nf=400 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -650 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -580 -620 0 0 {name=l2 lab=VDD}
-T {3.6 mA load, low VDSAT} -560 -610 0 0 0.2 0.2 {}
+T {3.6 mA load, low VDSAT} -500 -625 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -620 0 0 {name=ML2 L=4 W=8000 nf=400 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -650 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 620 -620 0 0 {name=l4 lab=VDD}
-T {3.6 mA load, low VDSAT} 640 -610 0 0 0.2 0.2 {}
+T {3.6 mA load, low VDSAT} 350 -645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -600 -430 0 0 {name=MF1 L=0.5 W=800 nf=80 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -580 -430 0 0 {name=l5 lab=VDD}
-T {fold, VSG ~0.7 V at 1.6 mA} -560 -420 0 0 0.2 0.2 {}
+T {fold, VSG ~0.7 V at 1.6 mA} -500 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -430 0 0 {name=MF2 L=0.5 W=800 nf=80 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=l6 lab=VDD}
-T {fold, VSG ~0.7 V at 1.6 mA} 640 -420 0 0 0.2 0.2 {}
+T {fold, VSG ~0.7 V at 1.6 mA} 350 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -600 -250 0 0 {name=MS1 L=4 W=5120 nf=256 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -250 0 0 {name=l7 lab=VSS}
-T {1.6 mA sink, covers the swing} -800 -240 0 0 0.2 0.2 {}
+T {1.6 mA sink, covers the swing} -500 -255 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=MS2 L=4 W=5120 nf=256 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -250 0 0 {name=l8 lab=VSS}
-T {1.6 mA sink, covers the swing} 640 -240 0 0 0.2 0.2 {}
+T {1.6 mA sink, covers the swing} 350 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -580 -150 0 0 {name=RSK1 W=5.73 L=5.4 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} -580 -120 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} -600 -150 0 0 {name=l10 lab=VSS}
-T {60 mV, cuts sink noise} -560 -150 0 0 0.2 0.2 {}
+T {60 mV, cuts sink noise} -480 -175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 620 -150 0 0 {name=RSK2 W=5.73 L=5.4 model=res_high_po spiceprefix=X mult=8}
 C {lab_pin.sym} 620 -120 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 600 -150 0 0 {name=l12 lab=VSS}
-T {60 mV, cuts sink noise} 640 -150 0 0 0.2 0.2 {}
+T {60 mV, cuts sink noise} 720 -175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 0 0 0 {name=M1 L=0.25 W=240 nf=48 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -280 0 0 0 {name=l13 lab=VSS}
 T {unit, 0.9 mA near VGS 0.66 V} -390 40 0 0 0.2 0.2 {}
@@ -79,34 +79,34 @@ C {lab_pin.sym} 320 230 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 320 200 0 0 {name=l26 lab=VSS}
 T {1 mA tail, 4 um for 1/f} 240 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -760 -300 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
-T {5.4 pF, CM loop Miller} -900 -260 0 0 0.2 0.2 {}
+T {5.4 pF, CM loop Miller} -790 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -300 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
-T {5.4 pF, CM loop Miller} 700 -260 0 0 0.2 0.2 {}
+T {5.4 pF, CM loop Miller} 700 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -880 -300 0 0 {name=R4 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -900 -300 0 0 {name=l27 lab=VSS}
-T {CM sense, 48 kohm} -1020 -240 0 0 0.2 0.2 {}
+T {CM sense, 48 kohm} -980 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 -300 0 0 {name=R5 W=0.69 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 860 -300 0 0 {name=l28 lab=VSS}
-T {CM sense, 48 kohm} 910 -300 0 0 0.2 0.2 {}
+T {CM sense, 48 kohm} 900 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1020 -650 0 0 {name=R3 W=1.41 L=48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 -680 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 1000 -650 0 0 {name=l30 lab=VSS}
-T {sets D at VDD - 0.45 V} 1050 -650 0 0 0.2 0.2 {}
+T {sets D at VDD - 0.45 V} 1130 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -560 0 0 {name=MF3 L=0.5 W=20.0 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -560 0 0 {name=l31 lab=VDD}
-T {fold replica, 1/40} 1040 -550 0 0 0.2 0.2 {}
+T {fold replica, 1/40} 1110 -565 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -420 0 0 {name=MB1 L=4 W=128 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -390 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 1020 -420 0 0 {name=l33 lab=VSS}
-T {2 x IBN for replica} 1040 -410 0 0 0.2 0.2 {}
+T {2 x IBN for replica} 1110 -425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M0 L=4 W=64 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 330 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 1020 300 0 0 {name=l35 lab=VSS}
-T {IBN diode, tail density} 880 360 0 0 0.2 0.2 {}
+T {IBN diode, tail density} 900 410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1150 300 0 0 {name=MX L=4 W=64 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1170 330 0 0 {name=l36 lab=VSS}
 C {lab_pin.sym} 1170 300 0 0 {name=l37 lab=VSS}
-T {copies IBN, 20 uA} 1130 360 0 0 0.2 0.2 {}
+T {copies IBN, 20 uA} 1110 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1150 100 0 0 {name=MP1 L=4 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1170 70 0 0 {name=l38 lab=VDD}
 C {lab_pin.sym} 1170 100 0 0 {name=l39 lab=VDD}
@@ -118,18 +118,18 @@ T {x10 of MP1, fast BL charge} 1280 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MD L=4 W=640 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 330 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 1320 300 0 0 {name=l43 lab=VSS}
-T {tail fingers and density, 200 uA} 1320 390 0 0 0.2 0.2 {}
+T {tail fingers and density, 200 uA} 1280 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1450 100 0 0 {name=MP3 L=4 W=100 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1470 70 0 0 {name=l44 lab=VDD}
 C {lab_pin.sym} 1470 100 0 0 {name=l45 lab=VDD}
 T {50 uA to the sink reference} 1490 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1450 300 0 0 {name=MDS L=4 W=160 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1470 300 0 0 {name=l46 lab=VSS}
-T {1/32 of a sink} 1490 310 0 0 0.2 0.2 {}
+T {1/32 of a sink} 1560 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1470 400 0 0 {name=RDS W=5.73 L=21.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1470 430 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1450 400 0 0 {name=l48 lab=VSS}
-T {32 x RSK} 1490 400 0 0 0.2 0.2 {}
+T {32 x RSK} 1580 395 0 0 0.2 0.2 {}
 N -580 -590 -580 -460 {lab=DP}
 N -700 -530 -580 -530 {lab=DP}
 N -580 -530 320 -530 {lab=DP}
