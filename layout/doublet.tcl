@@ -157,7 +157,7 @@ trunks -300 $ports
 save doublet
 select top cell
 lassign [box size] bw bh
-puts "doublet: [expr {$bw * 0.005}] x [expr {$bh * 0.005}] um"
+puts [format "doublet: %.2f x %.2f um" [expr {$bw * 0.005}] [expr {$bh * 0.005}]]
 gds write doublet.gds
 merged_netlist doublet
 if {[info exists env(LAYOUT_CHECK)]} { flat_check doublet }

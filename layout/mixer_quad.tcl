@@ -108,7 +108,7 @@ port_label GN metal2 [expr {$xl + 100}] -$uy2 [expr {$xl + 200}] -$uy1
 
 save mixer_quad
 select top cell
-puts "mixer_quad: W $W nf $NF L $L, [expr {[lindex [box size] 0] * 0.005}] x [expr {[lindex [box size] 1] * 0.005}] um"
+puts [format "mixer_quad: W %s nf %s L %s, %.2f x %.2f um" $W $NF $L [expr {[lindex [box size] 0] * 0.005}] [expr {[lindex [box size] 1] * 0.005}]]
 gds write mixer_quad.gds
 if {[info exists env(LAYOUT_CHECK)]} { flat_check mixer_quad }
 quit -noprompt
