@@ -89,8 +89,11 @@ proc centroid {R K names} {
     foreach n $names { set owed($n) [expr {$count($n) / 2}]; set full($n) $owed($n); set used($n) 0 }
     set places [lrepeat $total -]
     for {set p 0} {$p < $half} {incr p} {
+        # where rows would repeat, ties go round the names in an order that turns with each row
+        set r [expr {$K % [llength $names] ? 0 : $p / $K}]
+        set order [concat [lrange $names [expr {$r % [llength $names]}] end] [lrange $names 0 [expr {$r % [llength $names] - 1}]]]
         set best ""; set bestf -1
-        foreach n $names {
+        foreach n $order {
             if {$owed($n) == 0} continue
             set f [expr {double($owed($n)) / $full($n)}]
             if {$f > $bestf} { set best $n; set bestf $f }
@@ -100,6 +103,7 @@ proc centroid {R K names} {
         lset places $p $best
         lset places [expr {$total - 1 - $p}] $best
     }
+    puts "centroid $names: [join [lmap r [lsearch -all [lrepeat $R x] x] {lrange $places [expr {$r * $K}] [expr {$r * $K + $K - 1}]}] { / }]"
     set rows {}
     for {set r 0} {$r < $R} {incr r} {
         set row {}
