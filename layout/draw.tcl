@@ -70,7 +70,6 @@ proc mos_unit {cell type w l nf} {
         if {[lindex $r 1] > 0} { lappend top $r } else { lappend bot $r }
     }
     # ring metal1 on the bottom side
-    set padlo [expr {min([lindex [lindex $bot 0] 1], [lindex [lindex $top 0] 1]) }]
     set rlo 1e9; set rhi -1e9
     foreach r $m1 {
         if {[lindex $r 3] < [lindex [lindex $bot 0] 1] - 10} {
