@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed twice before design, by reading and hand calculation only. Each case below was
 worked through against the plan; the last column names the test or run that now covers it. Cases R1 to R13
-come from the first review and cases S1 to S5 from the second. Severity is that of the failing case had
-the plan been built unchanged.
+come from the first review and cases S1 to S5 from the second. Cases L1 to L7 come from the review of
+the first transistor landing, and cases B1 to B6 from the review of the revised bias before it was built.
+Severity is that of the failing case had the plan been built unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +138,48 @@ the plan been built unchanged.
        the replica's VGS, which gives the tails 64 mV at tt but leaves the OTA cascodes in triode at
        slow_hot. Open in signoff/pending.
      - ``make headroom``
+   * - B1
+     - The op-amp-less reference core at ss, 1.62 V and −40 C: VBE 0.83 V, the diode-connected NMOS 0.6 V
+       with body effect and the PMOS diode 0.67 to 0.79 V leave the side-A PMOS 0.18 V and the second
+       NMOS 0 to 0.12 V of VDS.
+     - serious
+     - Wide, weak-inversion devices (PMOS 96/6 µm, NMOS 160/4 µm) and a PTAT core of its own with the VBE copy
+       in a separate branch, whose PMOS diode is twice as wide. The side-A PMOS keeps 0.19 V and the core
+       works at ss, 1.62 V and −40 C. No amplifier was added.
+     - ``dac`` and ``startup`` at every corner; bench/blocks/ref_loop.tcl
+   * - B2
+     - A second stable state: in the plan's core the resistors R2 carry the whole current below about
+       4 µA at ss and −40 C, the return falls under 1 there, and the start-up has already let go.
+     - serious
+     - The core was built without R2 across its sides: a PTAT pair (Q1 against R1 and eight Q2), whose
+       return stays at 1.2 or more down to 1 nA, and a separate branch that copies VBE onto RZ2. The start-up
+       releases on the core's gate as before.
+     - bench/blocks/ref_loop.tcl at ss and ff, 1.62 and 1.98 V, −40 and 125 C: one crossing, return 1.22 to
+       3.08 below it; ``startup`` from zero current at every corner
+   * - B3
+     - The core's current over supply and corner moves the DAC step from 0.82 to 1.05 mV.
+     - serious
+     - Mirrors 6 µm long, the VBE copy device kept saturated, RZ2 chosen for a flat I·R, DAC mirrors 4 and
+       8 µm long. I·R of the core moves −4.6% to +2% about tt over the corners; supply sensitivity from the
+       PTAT pair's VDS remains (about 3% from 1.62 to 1.98 V).
+     - ``dac`` at every corner: 0.961 to 1.032 mV
+   * - B4
+     - A step within ±10% of 0.95 mV allows 0.855 mV, but ±30 mV of range over 63 steps needs 0.952 mV.
+     - moderate
+     - The step is centred near 1.0 mV at tt and held within 0.952 to 1.045 mV, and the range is a row of
+       its own beside the step row.
+     - ``dac``: rows dac_step_corners and dac_range_corners
+   * - B5
+     - With VCMF at one lvt VGS plus 0.38 V, the doublet tails keep 28 mV at slow_hot and 15 mV at
+       fast_hot at full swing, and raising VCMF breaks ota2's cascodes.
+     - serious
+     - VCMF set from both limits at the worst corners (I·R_cm 0.38 V), the OTA cascodes on a wide-swing
+       bias, the tails' current scaled with the poly like the signal.
+     - ``make headroom``: every device at least 50 mV at every corner (doc/headroom.rst)
+   * - B6
+     - The DAC's drive resistor takes its current from the VCMD generator, so VCMD and the replica sit about
+       110 mV under VCMF and the replica's tail runs into triode.
+     - moderate
+     - The DAC's PMOS supplies 25 µA: 20 µA for the generator and 5 µA for the drive resistor, so VCMD stays
+       within 30 mV of VCMF.
+     - ``dac`` at every corner
