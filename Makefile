@@ -9,7 +9,7 @@ BENCHES := gain im3 noise stability startup dac
 CORNER ?= tt
 DIE ?= 2
 
-.PHONY: all netlist test typ check corners trim headroom reltol cputime model acpr datasheet clean
+.PHONY: all netlist test typ check corners trim headroom reltol timestep cputime model acpr datasheet clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -24,9 +24,13 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 test:
 	tclsh tests/all.tcl
 
-# every bench at the typical corner, then the table
+# every bench at the typical corner with its figures, then the benches that missed or failed
 typ: netlist
-	for bench in $(BENCHES) headroom trim; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@failed=""; \
+	for bench in $(BENCHES) headroom trim; do \
+	  signoff sim $(CONFIG) $$bench --corner tt || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make typ: missed or failed at tt:$$failed"; exit 1; fi
 
 corners: netlist
 	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
@@ -45,6 +49,12 @@ reltol: netlist
 	signoff sim $(CONFIG) im3 --corner tt
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	tclsh bench/reltol/run.tcl doc/reltol.rst
+
+# the gain bench and one tt die again at maximum time steps of 1, 2 and 4 ps
+timestep: netlist
+	signoff sim $(CONFIG) gain --corner tt
+	signoff sim $(CONFIG) trim --corner tt --samples 0
+	tclsh bench/reltol/run.tcl --step doc/reltol.rst
 
 check: netlist test
 	signoff run $(CONFIG)

@@ -1,4 +1,6 @@
-# Simulation time per bench of a signoff run
+# Simulation time and transient time points per bench of a signoff run
+
+source [file join [file dirname [info script]] lib measure.tcl]
 
 proc fail {message} {
     puts stderr "cputime: $message"
@@ -40,6 +42,17 @@ proc log_seconds {path} {
     return {}
 }
 
+# Transient time points of one ngspice log and its number of transient analyses
+proc log_points {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {measure::transient_points $text} result]} {
+        fail "$path: $result"
+    }
+    return $result
+}
+
 if {$argc != 1} {
     fail "usage: tclsh bench/cputime.tcl FOLDER"
 }
@@ -48,20 +61,27 @@ if {![file isdirectory $folder]} {
     fail "no folder $folder"
 }
 
-# Per bench: points, timed runs, logs without a time line, seconds and the kinds of time found
+# Per bench: points, timed runs, logs without a time line, seconds, transient time points and the kinds of time found
 set benches [lsort [glob -nocomplain -types d -directory [file join $folder spec] *]]
 set rows {}
 set logs_seen 0
+set reruns 0
 foreach bench $benches {
     set points 0
     set runs 0
     set untimed 0
     set seconds 0.0
+    set time_points 0
     set kinds {}
     foreach point [lsort [glob -nocomplain -types d -directory $bench *]] {
         incr points
         foreach log [run_logs $point] {
             incr logs_seen
+            lassign [log_points $log] count analyses
+            incr time_points $count
+            if {$analyses > 1} {
+                incr reruns
+            }
             set found [log_seconds $log]
             if {[llength $found] == 0} {
                 incr untimed
@@ -83,27 +103,29 @@ foreach bench $benches {
         1 { set source [lindex $kinds 0] }
         default { set source mixed }
     }
-    lappend rows [list [file tail $bench] $points $runs $untimed $seconds $source]
+    lappend rows [list [file tail $bench] $points $runs $untimed $seconds $time_points $source]
 }
 if {$logs_seen == 0} {
     fail "no run.log under [file join $folder spec]"
 }
 
 # Table
-set format "%-14s %7s %6s %8s %10s  %s"
-puts [format $format bench points runs untimed seconds time]
+set format "%-14s %7s %6s %8s %10s %12s  %s"
+puts [format $format bench points runs untimed seconds tran_points time]
 set total_points 0
 set total_runs 0
 set total_untimed 0
 set total_seconds 0.0
+set total_time_points 0
 set total_kinds {}
 foreach row $rows {
-    lassign $row name points runs untimed seconds source
-    puts [format $format $name $points $runs $untimed [format %.3f $seconds] $source]
+    lassign $row name points runs untimed seconds time_points source
+    puts [format $format $name $points $runs $untimed [format %.3f $seconds] $time_points $source]
     incr total_points $points
     incr total_runs $runs
     incr total_untimed $untimed
     set total_seconds [expr {$total_seconds + $seconds}]
+    incr total_time_points $time_points
     if {$source ne "none" && $source ni $total_kinds} {
         lappend total_kinds $source
     }
@@ -113,9 +135,14 @@ switch [llength $total_kinds] {
     1 { set total_source [lindex $total_kinds 0] }
     default { set total_source mixed }
 }
-puts [format $format total $total_points $total_runs $total_untimed [format %.3f $total_seconds] $total_source]
+puts [format $format total $total_points $total_runs $total_untimed [format %.3f $total_seconds] $total_time_points $total_source]
 
 # A deck whose .control starts the run prints no time unless it calls rusage
 if {$total_untimed} {
     puts "note: $total_untimed run.log without a time line, not counted in seconds"
+}
+
+# In batch mode ngspice simulates a deck again after a .control section that runs it and does not quit
+if {$reruns} {
+    puts "note: $reruns run.log with more than one transient analysis, all counted in tran_points"
 }

@@ -2,6 +2,8 @@
 .include ../spice/dumtanh.spice
 .include ../build/xschem/lowpass_filter.spice
 .param flo=2.4e9 vin=0.2 code=32
+* maximum time step, also of the trim runs; doc/reltol.rst compares 1, 2 and 4 ps
+.param tmax=4p
 
 * supply
 vdd vdd 0 {vdd}
@@ -42,12 +44,14 @@ clp outp 0 0.25p
 cln outn 0 0.25p
 
 .options reltol=1e-4 vntol=1e-6 abstol=1e-12 method=gear
-.tran 1p {100/flo} 0 1p
+.tran {tmax} {100/flo} 0 {tmax}
 
 * switch gate edges, 20 to 80%, in the tenth LO cycle
 .meas tran gate_rise_s trig v(xdut.gp) val='0.2*vdd' rise=10 targ v(xdut.gp) val='0.8*vdd' rise=10
 .meas tran gate_fall_s trig v(xdut.gp) val='0.8*vdd' fall=10 targ v(xdut.gp) val='0.2*vdd' fall=10
 .save v(outp) v(outn) v(xdut.gp) v(xdut.gn) v(xdut.qp) v(xdut.qn) v(xdut.vcmq) v(vcm) v(xdut.fp) v(xdut.fn) v(xdut.xfilter.o1p) v(xdut.xfilter.o1n) vdd#branch
+* switch threshold with the quad static, at the operating point
+.save @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[vth]
 * fold and sink margins over the LO cycles
 .save @m.xdut.xgm.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xgm.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xgm.xmf2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xgm.xmf2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xgm.xms2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xms2.msky130_fd_pr__nfet_01v8[vdsat]
 .control
@@ -56,6 +60,9 @@ run
 wrdata gain_out.dat v(outp)-v(outn) v(xdut.gp) v(xdut.gn)
 wrdata gain_margin.dat abs(@m.xdut.xgm.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xdut.xgm.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat]) abs(@m.xdut.xgm.xmf2.msky130_fd_pr__pfet_01v8_lvt[vds])-abs(@m.xdut.xgm.xmf2.msky130_fd_pr__pfet_01v8_lvt[vdsat]) abs(@m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8[vdsat]) abs(@m.xdut.xgm.xms2.msky130_fd_pr__nfet_01v8[vds])-abs(@m.xdut.xgm.xms2.msky130_fd_pr__nfet_01v8[vdsat])
 wrdata gain_cm.dat vdd#branch 0.5*(v(xdut.qp)+v(xdut.qn)) v(xdut.vcmq) 0.5*(v(xdut.fp)+v(xdut.fn)) v(vcm) 0.5*(v(xdut.xfilter.o1p)+v(xdut.xfilter.o1n))
+wrdata gain_vth.dat @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[vth]
 rusage all
+* batch mode would run the deck a second time
+quit
 .endc
 .end

@@ -629,4 +629,70 @@ test measure-noise-3 "garbled, unparsed, unmatched and missing listings fail" -b
         [fails {measure::device_noise [file join $here cases no_such_listing.txt] {onoise.m.*}}]
 } -result {MEASURE MEASURE MEASURE MEASURE}
 
+# both_below_pct and switch_threshold
+
+test measure-gap-1 "share of the window with both clocks low, at two thresholds" -body {
+    set times [clock_times]
+    set first [trapezoid_clock $times 400e-12 100e-12 50e-12 150e-12]
+    set second [trapezoid_clock $times 400e-12 280e-12 50e-12 200e-12]
+    # At 1.35 V: first below over 112.5 .. 337.5 ps, second over 292.5 .. 567.5 ps, each period;
+    # both for 55 + 4 x 45 + 3 x 55 = 400 ps of 1.6 ns
+    list [near [measure::both_below_pct $times $first $second 0.9 0 1.6e-9] 12.5 1e-9] \
+        [near [measure::both_below_pct $times $first $second 1.35 0 1.6e-9] 25.0 1e-9] \
+        [near [measure::both_below_pct $times $second $first 1.35 0 1.6e-9] 25.0 1e-9] \
+        [near [measure::both_below_pct $times $first $second 0.9 140e-12 1510e-12] [expr {100 * 170.0 / 1370}] 1e-9]
+} -result {ok ok ok ok}
+
+test measure-gap-2 "garbled and outside inputs fail" -body {
+    set times {0 1e-10 2e-10}
+    list \
+        [fails {measure::both_below_pct $times {0 1 2} {0 1} 1 0 2e-10}] \
+        [fails {measure::both_below_pct $times {0 x 2} {0 1 2} 1 0 2e-10}] \
+        [fails {measure::both_below_pct $times {0 1 2} {0 1 2} nan 0 2e-10}] \
+        [fails {measure::both_below_pct $times {0 1 2} {0 1 2} 1 0 3e-10}] \
+        [fails {measure::both_below_pct {} {} {} 1 0 2e-10}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE}
+
+test measure-gap-3 "switch threshold is the channel level plus the threshold voltage" -body {
+    format %.4f [measure::switch_threshold 0.486 0.812 1.8]
+} -result 1.2980
+
+test measure-gap-4 "garbled, negative and supply-high thresholds fail" -body {
+    list \
+        [fails {measure::switch_threshold 0.486 abc 1.8}] \
+        [fails {measure::switch_threshold 0.486 {} 1.8}] \
+        [fails {measure::switch_threshold 0.486 -0.2 1.8}] \
+        [fails {measure::switch_threshold 0.486 1.4 1.8}] \
+        [fails {measure::switch_threshold inf 0.8 1.8}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE}
+
+# transient_points
+
+proc case_text {name} {
+    set channel [open [file join $::here cases {*}[file split $name]] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test measure-points-1 "rows of one transient analysis" -body {
+    measure::transient_points [case_text cputime_points/spec/gain/tt/run.log.txt]
+} -result {42805 1}
+
+test measure-points-2 "a deck simulated twice counts both analyses" -body {
+    measure::transient_points [case_text cputime_points/spec/gain/slow_cold/run.log.txt]
+} -result {42000 2}
+
+test measure-points-3 "uic transient counted; op, ac and noise rows not" -body {
+    list [measure::transient_points [case_text cputime_points/spec/trim/tt/converted/run.log.txt]] \
+        [measure::transient_points [case_text cputime_points/spec/noise/tt/run.log.txt]]
+} -result {{10000 1} {0 0}}
+
+test measure-points-4 "garbled and missing row counts fail" -body {
+    list [fails {measure::transient_points [case_text cputime_garbled/spec/gain/tt/run.log.txt]}] \
+        [fails {measure::transient_points [case_text cputime_missing/spec/gain/tt/run.log.txt]}] \
+        [fails {measure::transient_points "Initial Transient Solution\nNo. of Data Rows : -3\n"}] \
+        [fails {measure::transient_points "Initial Transient Solution\nNo. of Data Rows :\n"}]
+} -result {MEASURE MEASURE MEASURE MEASURE}
+
 cleanupTests

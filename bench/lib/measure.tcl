@@ -592,3 +592,52 @@ proc measure::device_noise {path pattern} {
     }
     return [expr {sqrt($sum)}]
 }
+
+# Share of a window, in percent, during which both signals are below a threshold
+proc measure::both_below_pct {times a b threshold t0 t1} {
+    set below [both_below $times $a $b $threshold $t0 $t1]
+    return [expr {100 * $below / ($t1 - $t0)}]
+}
+
+# Gate level at which a switch starts to conduct: its channel's level plus its threshold voltage
+proc measure::switch_threshold {channel vth vdd} {
+    set channel [number $channel "channel level"]
+    set vth [number $vth "threshold voltage"]
+    set vdd [number $vdd supply]
+    if {$vth <= 0 || $channel < 0 || $channel + $vth >= $vdd} {
+        fail "switch threshold $channel + $vth V is not between 0 and the supply $vdd V"
+    }
+    return [expr {$channel + $vth}]
+}
+
+# ngspice logs
+
+# Transient time points of an ngspice log: the rows of its transient analyses, and how many there are.
+# Every analysis ends with its row count; a transient one starts with its initial solution or the uic notice.
+proc measure::transient_points {text} {
+    set points 0
+    set analyses 0
+    set transient 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*Initial Transient Solution} $line] || [regexp {Operating point simulation skipped by 'uic'} $line]} {
+            set transient 1
+            continue
+        }
+        if {![regexp {^\s*No\. of Data Rows\s*:(.*)$} $line -> rows]} {
+            continue
+        }
+        set rows [string trim $rows]
+        if {![string is integer -strict $rows] || $rows < 0} {
+            fail "unreadable row count \"$rows\""
+        }
+        if {$transient} {
+            incr points $rows
+            incr analyses
+            set transient 0
+        }
+    }
+    if {$transient} {
+        fail "a transient analysis without its row count"
+    }
+    return [list $points $analyses]
+}

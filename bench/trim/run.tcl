@@ -4,10 +4,12 @@ source [file join [file dirname [info script]] .. .. trim trim.tcl]
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 
-# optional reltol override for the tolerance check
-if {[info exists env(DUMTANH_RELTOL)] && !([string is double -strict $env(DUMTANH_RELTOL)] && $env(DUMTANH_RELTOL) > 0)} {
-    puts stderr "trim bench: DUMTANH_RELTOL is not a positive number: \"$env(DUMTANH_RELTOL)\""
-    exit 1
+# optional reltol and maximum step overrides for the tolerance checks
+foreach name {DUMTANH_RELTOL DUMTANH_TMAX} {
+    if {[info exists env($name)] && !([string is double -strict $env($name)] && $env($name) > 0 && $env($name) < 1)} {
+        puts stderr "trim bench: $name is not a positive number under 1: \"$env($name)\""
+        exit 1
+    }
 }
 set folder $env(SIGNOFF_DIR)
 set flo 2.4e9
@@ -32,6 +34,9 @@ proc carrier {name code vin vdd temp} {
     # the override comes last, since ngspice keeps the last value of an option
     if {[info exists env(DUMTANH_RELTOL)]} {
         lappend lines ".options reltol=$env(DUMTANH_RELTOL)"
+    }
+    if {[info exists env(DUMTANH_TMAX)]} {
+        lappend lines ".param tmax=$env(DUMTANH_TMAX)"
     }
     set text [join [list {*}$lines ".end"] \n]
     set run [file join $folder $name]
@@ -58,6 +63,7 @@ set temp 27
 
 # reference: the converted 200 mV level at the reset code
 set converted [carrier converted 32 $level $vdd $temp]
+puts [format "converted_dbm = %.4f" [expr {10 * log10($converted / 1e-3)}]]
 
 # the production search at this supply and temperature
 proc leakage {code} {
