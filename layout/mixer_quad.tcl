@@ -8,8 +8,8 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_quad.tcl
 # Sizes from the environment: QUAD_W, QUAD_NF, QUAD_L (um, each switch).
 
-set W  [expr {[info exists env(QUAD_W)]  ? $env(QUAD_W)  : 24}]
-set NF [expr {[info exists env(QUAD_NF)] ? $env(QUAD_NF) : 8}]
+set W  [expr {[info exists env(QUAD_W)]  ? $env(QUAD_W)  : 12}]
+set NF [expr {[info exists env(QUAD_NF)] ? $env(QUAD_NF) : 4}]
 set L  [expr {[info exists env(QUAD_L)]  ? $env(QUAD_L)  : 0.15}]
 source layout/draw.tcl
 file mkdir build/layout

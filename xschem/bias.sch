@@ -238,13 +238,13 @@ C {lab_pin.sym} -20 1600 0 0 {name=l270 lab=ZPC}
 C {lab_pin.sym} 20 1570 0 0 {name=l271 lab=VDD}
 C {lab_pin.sym} 20 1600 0 0 {name=l272 lab=VDD}
 T {CTAT half} 40 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MOC1 L=6 W=137.6 nf=12 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MOC1 L=6 W=145.2 nf=12 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 0 {name=l401 lab=IBCM}
 C {lab_pin.sym} -20 1800 0 0 {name=l402 lab=ZPB}
 C {lab_pin.sym} 20 1770 0 0 {name=l403 lab=VDD}
 C {lab_pin.sym} 20 1800 0 0 {name=l404 lab=VDD}
-T {PTAT half of 20 uA to load_cmfb, tracks the doublet} 40 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MOC2 L=6 W=275.2 nf=24 model=pfet_01v8_lvt spiceprefix=X}
+T {PTAT half of 21 uA to load_cmfb, tracks the load current} 40 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1800 0 0 {name=MOC2 L=6 W=290.5 nf=24 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1830 0 0 {name=l405 lab=IBCM}
 C {lab_pin.sym} 380 1800 0 0 {name=l406 lab=ZPC}
 C {lab_pin.sym} 420 1770 0 0 {name=l407 lab=VDD}
