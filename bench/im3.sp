@@ -56,5 +56,7 @@ foreach c 0 32 63
   destroy all
 end
 rusage all
+* batch mode would run the deck a second time
+quit
 .endc
 .end

@@ -42,5 +42,7 @@ run
 wrdata startup_ramp.dat v(xramp.xbias.rs) v(xramp.xbias.zb)-v(xramp.xbias.ze2) 0.5*(v(xramp.fp)+v(xramp.fn))-v(vcm1) v(xramp.qcm)-v(xramp.vcmq)
 wrdata startup_held.dat v(xheld.xbias.rs) v(xheld.xbias.zb)-v(xheld.xbias.ze2) 0.5*(v(xheld.fp)+v(xheld.fn))-v(vcm2) v(xheld.qcm)-v(xheld.vcmq)
 rusage all
+* batch mode would run the deck a second time
+quit
 .endc
 .end

@@ -11,6 +11,14 @@ foreach name {DUMTANH_RELTOL DUMTANH_TMAX} {
         exit 1
     }
 }
+# optional input offset, a test stimulus from the bench's source: --offset VOLTS (differential DC)
+set offset 0
+if {[llength $argv] == 2 && [lindex $argv 0] eq "--offset" && [string is double -strict [lindex $argv 1]]} {
+    set offset [lindex $argv 1]
+} elseif {[llength $argv] != 0} {
+    puts stderr "usage: tclsh bench/trim/run.tcl ?--offset VOLTS?"
+    exit 1
+}
 set folder $env(SIGNOFF_DIR)
 set flo 2.4e9
 set level 0.2
@@ -67,8 +75,8 @@ puts [format "converted_dbm = %.4f" [expr {10 * log10($converted / 1e-3)}]]
 
 # the production search at this supply and temperature
 proc leakage {code} {
-    global vdd temp
-    return [carrier code$code $code 0 $vdd $temp]
+    global vdd temp offset
+    return [carrier code$code $code $offset $vdd $temp]
 }
 set status [catch {trim::search -measure leakage -converted $converted} result options]
 if {$status} {
@@ -102,7 +110,7 @@ puts [format "after_db = %.3f" [dict get $result after_db]]
 set held {}
 foreach supply {1.62 1.98} {
     foreach corner_temp {-40 125} {
-        set power [carrier held_${supply}_$corner_temp $code 0 $supply $corner_temp]
+        set power [carrier held_${supply}_$corner_temp $code $offset $supply $corner_temp]
         lappend held [measure::db_below $converted $power]
     }
 }
