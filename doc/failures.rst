@@ -124,6 +124,54 @@ Filter noise
   resistors weighted by RF/RQ. Every filter resistor is 0.7 times its former value and the capacitors
   1.46 times larger, with more OTA gm.
 
+Bench: every deck simulated twice
+  In batch mode ngspice runs a deck's analyses once more after a ``.control`` section that has run them,
+  unless the section ends with ``quit``. The gain run at tt took 112 s for its own run and 215 s in all,
+  and each run printed ``No. of Data Rows`` twice because it was simulated twice. The gain, im3 and
+  startup decks now end their control sections with ``quit``, and bench/cputime.tcl counts every
+  transient analysis in a log.
+
+Bench: ``make typ`` stopped at the first refusal
+  ``signoff sim`` refused ``filter_cm_err_mv`` at 1.34 mV as a figure that seemed to lack its unit's
+  prefix, exited 1, and the Makefile loop gave up on the remaining benches. The gain bench lists both CM
+  errors in ``as_printed``, since they are printed in mV by design, and ``make typ`` now runs every bench,
+  then names those that missed or failed and exits 1.
+
+Switch gap at slow_cold
+  At slow_cold the LO gate edges crossed near 0.6 V, under VCMQ plus the switch threshold (about 1.3 V),
+  so both switch pairs were off for 32.9% of each LO cycle (the old ``open_ps`` counted the time under
+  VDD/2 and read 36 ps). The last buffer stage is now skewed so that the gates cross high, and the
+  switches are 12 µm wide instead of 24 µm, which halves the gate load. The gap is at most 8.8% of the
+  cycle at every corner. A first, too strongly skewed buffer (a 4 µm PMOS driving a 36 µm last stage) left
+  its middle node at 0.85 V and the gates stuck high at slow_cold.
+
+Conversion gain against the switch gap
+  Closing the gap costs conversion gain here: at slow_cold a gap of 32.9% gave −9.73 dB, 9.2% gave
+  −10.90 dB, 4.1% gave −11.32 dB and overlap with the gates crossing at 1.55 V gave −14.0 dB. With both
+  pairs on, the fold current is shorted across the quad, while a short gap parks it on the Q capacitance
+  and delivers most of it later. The buffers are judged by ``conv_db`` together with the gap.
+
+Layout: cells placed by their lower-left corner
+  Magic's ``getcell`` placed a subcell by its lower-left corner, so the straps missed the devices and the
+  nets floated in LVS. The scripts place each cell with ``getcell NAME child 0 0 parent 0 0``.
+
+Layout: DRC of the kit's devices in arrays
+  A via1 on the generator's 0.23 µm source and drain strips broke via.5a, wide metal2 bars needed 0.28 µm
+  of spacing (met2.3b), and the MIM top-plate via3 pad sat within 1.34 µm of capm (capm.11). Metal1 is
+  widened to 0.26 µm around each via, the bars are 0.3 µm apart, and the pad sits 1.7 µm off capm.
+
+Layout: extraction with merged fingers
+  Magic extracts every finger as a device of its own (2,834 in the doublet), and the Gm bench took 6.5 min
+  on that netlist against 0.9 s with the fingers merged. ``ext2spice hierarchy off`` with merging dropped
+  every resistor; the cell is now flattened, then extracted and merged, and the merged netlist keeps
+  Magic's capacitance and passes LVS.
+
+Schematic: pins inside wires
+  In the redrawn doublet xschem joined a pin that lay inside a wire, which shorted BS to VDD, and a bus
+  passing through a junction did not connect unless split there, which left DP and DN open. Both were
+  found by comparing the sorted netlists before and after the redraw. Buses are now split at every
+  junction and routed around pins.
+
 Still open
   Three rows miss at one corner each in the whole sign-off run: IM3 at slow_cold (−39.97 dBc), where the
   constant-gm bias leaves the fold sinks short of current at −40 C; noise at ss, 1.62 V and 125 C
