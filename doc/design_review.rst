@@ -138,6 +138,65 @@ Severity is that of the failing case had the plan been built unchanged.
        the replica's VGS, which gives the tails 64 mV at tt but leaves the OTA cascodes in triode at
        slow_hot. Open in signoff/pending.
      - ``make headroom``
+   * - L1
+     - The DAC replica was driven by a tap on a string from VCMF, which followed the constant-gm current:
+       the step read 0.875 mV at slow_cold and 1.264 mV at fast_hot, the range ±27.6 mV at slow_cold, and
+       a die near the edge of the range would drift about 7 mV over supply and temperature. The five
+       mismatch dies have raw offsets under 3 mV and cannot show it.
+     - serious
+     - The replica is driven by a current from the new reference core through a resistor of its own, from a
+       copy of the VCMF generator inside the DAC, so the drive is a poly ratio times a bandgap voltage.
+     - ``dac`` in the sign-off at every corner (rows dac_step_corners, dac_range_corners); ``trim_edge``: a
+       25 mV die trimmed and held on each process corner (rows edge_leakage_trimmed, edge_leakage_held)
+   * - L2
+     - At slow_cold the gate edges crossed near 0.6 V while a switch conducts only above about
+       VCMQ + VT (1.3 V), so both pairs were off about a third of each LO cycle; ``open_ps`` counted the
+       time under VDD/2.
+     - moderate
+     - The last buffer stage is skewed so the gates cross high, and the switches are 12 µm wide. The gain
+       bench measures against VCMQ plus the switch's threshold at the operating point.
+     - ``gain`` at every corner: ``nonconducting_pct`` at most 8.8% (row switch_gap)
+   * - L3
+     - Gate feedthrough arrives about 90° from the converted carrier and the DAC cannot cancel it; 1.5 to
+       2 fF of unbalanced GP/GN-to-OUT coupling would use up the 40 dB trimmed limit, and the symmetric
+       schematic cannot show it.
+     - moderate
+     - The quad is drawn as a cross-quad with GP and GN as a symmetric pair shielded by VSS from OUTP
+       and OUTN.
+     - ``signoff extract`` of mixer_quad (README); the trim rows on the extracted core
+   * - L4
+     - The carrier runs' 1 ps maximum step fixed the step count, so the reltol comparison said nothing
+       about time-step error, and the trim dies took 94% of about 250 CPU-minutes.
+     - serious
+     - 1, 2 and 4 ps compared on one tt die and the gain bench: no figure moved more than 0.002 dB, and the
+       runs use 4 ps. The decks also ran their transient twice (batch mode without ``quit``); they no
+       longer do.
+     - ``make timestep`` (doc/reltol.rst); ``make check`` prints the time points of every bench
+   * - L5
+     - Fold current at cold, VCMF headroom, the DAC step and power (17 to 57 mW) all followed one
+       constant-gm core.
+     - serious
+     - A reference core whose current is a bandgap voltage over res_high_po feeds the doublet, the load
+       CM amplifier and the DAC, so the tails and sinks scale with the signal current; VCMF is one lvt VGS
+       plus 0.38 V of that current times poly; the OTAs stay on the constant-gm core.
+     - ``make headroom`` (least fold current at every corner); ``im3``, ``dac`` and ``gain`` at every corner
+   * - L6
+     - Every xschem leaf was a grid of devices joined only by net labels.
+     - moderate
+     - The drawn cells (doublet, mixer_quad) are drawn as circuits with wires. Not yet fixed for ota,
+       lowpass_filter, load_cmfb, offset_dac, lo_buffer and bias, which are redrawn with the datasheet.
+     - the schematics of the drawn core
+   * - L7
+     - A 20 mV input CM step made the filter's output CM ring at about 30 MHz, decaying 3 and 9 times per
+       cycle at fast_hot and tt (near 20° and 35°), while the break-point bench read 37.7° and 59.2°.
+     - moderate
+     - The step was right. Each OTA's CM loop sees the other's output CM through the filter resistors at
+       about half its own loop gain, so breaking one loop while the other stays closed read high. The
+       bench now also breaks both together, in phase and opposed (the in-phase figure equals the worse
+       eigenvalue of the 2×2 return-ratio matrix within 0.3°), and takes the least. The CM gain was cut
+       three times and 1 pF sense capacitors cancel the sense lag: the joint break reads 59° or more.
+     - ``stability`` at every corner: ``filter_cm_pm_deg`` beside the closed-loop step
+       (``filter_cm_step_decay``, ``filter_cm_step_pm_deg``)
    * - B1
      - The op-amp-less reference core at ss, 1.62 V and −40 C: VBE 0.83 V, the diode-connected NMOS 0.6 V
        with body effect and the PMOS diode 0.67 to 0.79 V leave the side-A PMOS 0.18 V and the second
