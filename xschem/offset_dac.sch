@@ -327,7 +327,7 @@ C {lab_pin.sym} 1580 2000 0 0 {name=l417 lab=VXD}
 C {lab_pin.sym} 1620 2030 0 0 {name=l418 lab=VSS}
 C {lab_pin.sym} 1620 2000 0 0 {name=l419 lab=VSS}
 T {input device density, 20 uA} 1640 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 2000 0 0 {name=RDD W=0.69 L=40.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 2000 0 0 {name=RDD W=0.69 L=41.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1970 0 0 {name=l420 lab=VCMD}
 C {lab_pin.sym} 2000 2030 0 0 {name=l421 lab=FNR}
 C {lab_pin.sym} 1980 2000 0 0 {name=l422 lab=VSS}
