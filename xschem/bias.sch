@@ -87,15 +87,11 @@ C {sky130_fd_pr/res_high_po.sym} 1600 400 0 0 {name=RQ1 W=0.35 L=10 model=res_hi
 C {lab_pin.sym} 1600 370 0 0 {name=l63 lab=QB1}
 C {lab_pin.sym} 1600 430 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 1580 400 0 0 {name=l65 lab=VSS}
-T {3 of 11 equal units, VCMQ = 0.27 VDD} 1640 440 0 0 0.2 0.2 {}
+T {2 of 9 equal units, VCMQ = 0.22 VDD for switch overdrive} 1640 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 400 0 0 {name=RQ2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 370 0 0 {name=l66 lab=QB2}
+C {lab_pin.sym} 2000 370 0 0 {name=l66 lab=VCMQ}
 C {lab_pin.sym} 2000 430 0 0 {name=l67 lab=QB1}
 C {lab_pin.sym} 1980 400 0 0 {name=l68 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RQ3 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 570 0 0 {name=l69 lab=VCMQ}
-C {lab_pin.sym} 0 630 0 0 {name=l70 lab=QB2}
-C {lab_pin.sym} -20 600 0 0 {name=l71 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=RQ4 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 570 0 0 {name=l72 lab=QT1}
 C {lab_pin.sym} 400 630 0 0 {name=l73 lab=VCMQ}
@@ -121,13 +117,9 @@ C {lab_pin.sym} 0 770 0 0 {name=l87 lab=QT6}
 C {lab_pin.sym} 0 830 0 0 {name=l88 lab=QT5}
 C {lab_pin.sym} -20 800 0 0 {name=l89 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=RQ10 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 770 0 0 {name=l90 lab=QT7}
+C {lab_pin.sym} 400 770 0 0 {name=l90 lab=VDD}
 C {lab_pin.sym} 400 830 0 0 {name=l91 lab=QT6}
 C {lab_pin.sym} 380 800 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=RQ11 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 770 0 0 {name=l93 lab=VDD}
-C {lab_pin.sym} 800 830 0 0 {name=l94 lab=QT7}
-C {lab_pin.sym} 780 800 0 0 {name=l95 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MZA L=6 W=96 nf=12 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 0 {name=l201 lab=ZGA}
 C {lab_pin.sym} -20 1000 0 0 {name=l202 lab=ZPB}

@@ -12,14 +12,14 @@ C {ipin.sym} -100 330 0 0 {name=p3 lab=GN}
 C {opin.sym} 20 180 0 0 {name=p4 lab=OUTP}
 C {opin.sym} 620 180 0 0 {name=p5 lab=OUTN}
 C {iopin.sym} 760 0 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=12 nf=4 model=nfet_01v8 spiceprefix=X}
-T {half the gate load of W 24, faster LO edges} 30 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M3 L=0.15 W=12 nf=4 model=nfet_01v8 spiceprefix=X}
-T {half the gate load of W 24, faster LO edges} 230 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M4 L=0.15 W=12 nf=4 model=nfet_01v8 spiceprefix=X}
-T {half the gate load of W 24, faster LO edges} 430 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=12 nf=4 model=nfet_01v8 spiceprefix=X}
-T {half the gate load of W 24, faster LO edges} 630 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=24 nf=8 model=nfet_01v8 spiceprefix=X}
+T {Ron for IM3 at slow_cold; gap held by VCMQ} 30 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M3 L=0.15 W=24 nf=8 model=nfet_01v8 spiceprefix=X}
+T {Ron for IM3 at slow_cold; gap held by VCMQ} 230 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M4 L=0.15 W=24 nf=8 model=nfet_01v8 spiceprefix=X}
+T {Ron for IM3 at slow_cold; gap held by VCMQ} 430 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=24 nf=8 model=nfet_01v8 spiceprefix=X}
+T {Ron for IM3 at slow_cold; gap held by VCMQ} 630 -50 0 0 0.2 0.2 {}
 N 20 -30 20 -100 {lab=QP}
 N 220 -30 220 -100 {lab=QP}
 N 20 -100 220 -100 {lab=QP}
