@@ -20,13 +20,13 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBN}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {IBN diode, 20 uA, low density} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MBP L=4 W=150 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MBP L=4 W=600 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=PB}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IBN}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-T {50 uA into PB diode} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPB L=4 W=160.0 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+T {200 uA into PB diode, fast top gate line} 440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPB L=4 W=640 nf=64 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l9 lab=PB}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=PB}
 C {lab_pin.sym} 820 -30 0 0 {name=l11 lab=VDD}
