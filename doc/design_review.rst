@@ -153,8 +153,9 @@ Severity is that of the failing case had the plan been built unchanged.
        VCMQ + VT (1.3 V), so both pairs were off about a third of each LO cycle; ``open_ps`` counted the
        time under VDD/2.
      - moderate
-     - The last buffer stage is skewed so the gates cross high, and the switches are 12 µm wide. The gain
-       bench measures against VCMQ plus the switch's threshold at the operating point.
+     - The last buffer stage is skewed so the gates cross high, and VCMQ is 2/9 of VDD, which lowers the
+       threshold that the gates must cross. The gain bench measures against VCMQ plus the switch's
+       threshold at the operating point.
      - ``gain`` at every corner: ``nonconducting_pct`` at most 8.8% (row switch_gap)
    * - L3
      - Gate feedthrough arrives about 90° from the converted carrier and the DAC cannot cancel it; 1.5 to

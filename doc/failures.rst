@@ -145,6 +145,13 @@ Switch gap at slow_cold
   cycle at every corner. A first, too strongly skewed buffer (a 4 µm PMOS driving a 36 µm last stage) left
   its middle node at 0.85 V and the gates stuck high at slow_cold.
 
+IM3 with 12 µm switches
+  The 12 µm switches doubled the quad's on-resistance, and with the quad static ``im3`` fell to −43.8 dBc
+  at slow_cold and −45.1 dBc at slow_hot, under the −45 dBc row. The switches are 24 µm wide again, and
+  VCMQ is 2/9 of VDD instead of 0.27 VDD, which gives the switches about 60 mV more overdrive and lowers
+  the threshold that the gates must cross. At slow_cold this gives −49.2 dBc with a gap of 7.9% of the
+  cycle (24 µm at 0.27 VDD gave −48.3 dBc and 12.3%; 18 µm at 2/9 gave −48.3 dBc and 6.5%).
+
 Conversion gain against the switch gap
   Closing the gap costs conversion gain here: at slow_cold a gap of 32.9% gave −9.73 dB, 9.2% gave
   −10.90 dB, 4.1% gave −11.32 dB and overlap with the gates crossing at 1.55 V gave −14.0 dB. With both
@@ -171,6 +178,18 @@ Schematic: pins inside wires
   passing through a junction did not connect unless split there, which left DP and DN open. Both were
   found by comparing the sorted netlists before and after the redraw. Buses are now split at every
   junction and routed around pins.
+
+Slow start of the OTA tops
+  With the OTA tops nine times wider, their gate line carried about 450 pF and was charged by 50 µA, so
+  the tops came up over about 10 µs. The CM control sinks followed them, and at about 16 µs at slow_cold
+  the filter output CM swung by 0.36 V while the control node caught up; ``startup`` read 19.5 µs against
+  the 20 µs row. The top diode now runs at 200 µA: 12.4 µs at slow_cold.
+
+Doublet tails and IM3 at slow_cold
+  IM3 at slow_cold improved with the doublet's current: 10% more in tails and sinks gained 1 dB and 20%
+  gained 2.2 dB, mostly from the tails (the pairs' gm against the degeneration). More tail current at
+  the same size cost tail margin at slow_hot (33 mV with 15% more). The tails are now 4000 µm wide (from
+  3200) and carry 10% more current, which keeps 50.7 mV at slow_hot.
 
 Still open
   Three rows miss at one corner each in the whole sign-off run: IM3 at slow_cold (−39.97 dBc), where the
