@@ -56,7 +56,7 @@ timestep: netlist
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	tclsh bench/reltol/run.tcl --step doc/reltol.rst
 
-check: netlist test
+check: netlist layout test
 	signoff run $(CONFIG)
 	tclsh bench/cputime.tcl build/signoff/dumtanh
 

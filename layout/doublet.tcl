@@ -3,7 +3,8 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/doublet.tcl
 # It writes build/layout/doublet.gds and doublet.spice, the extraction with
-# parallel fingers merged (2,800 fingers become about 50 devices).
+# parallel fingers merged (2,800 fingers become 26 devices with the
+# schematic's names, so benches probe them as on the schematic).
 # Bottom to top: resistors; bias devices and the MIM capacitors; sinks;
 # tails; input array with the fold devices; PMOS bias; loads.
 
@@ -13,25 +14,23 @@ set devices {
     M2  nl 960  0.25 192 8  {DP FN S1N VSS}
     M3  nl 960  0.25 192 8  {DN FP S2P VSS}
     M4  nl 240  0.25 48  8  {DP FN S2N VSS}
-    MT1 n  3200 4    160 8  {S1P BL VSS VSS}
-    MT2 n  3200 4    160 8  {S1N BL VSS VSS}
-    MT3 n  3200 4    160 8  {S2P BL VSS VSS}
-    MT4 n  3200 4    160 8  {S2N BL VSS VSS}
+    MT1 n  4000 4    160 8  {S1P BL VSS VSS}
+    MT2 n  4000 4    160 8  {S1N BL VSS VSS}
+    MT3 n  4000 4    160 8  {S2P BL VSS VSS}
+    MT4 n  4000 4    160 8  {S2N BL VSS VSS}
     ML1 pl 8000 4    400 20 {DP VCTRL VDD VDD}
     ML2 pl 8000 4    400 20 {DN VCTRL VDD VDD}
     MF1 pl 800  0.5  80  10 {QP FB DP VDD}
     MF2 pl 800  0.5  80  10 {QN FB DN VDD}
-    MS1 n  5120 4    256 8  {QP BS SKP VSS}
-    MS2 n  5120 4    256 8  {QN BS SKN VSS}
+    MS1 n  5824 4    256 8  {QP BL VSS VSS}
+    MS2 n  5824 4    256 8  {QN BL VSS VSS}
     MF3 pl 20   0.5  2   2  {FB FB DR VDD}
-    MB1 n  128  4    16  8  {FB BL VSS VSS}
+    MB1 n  145.6 4   16  8  {FB BL VSS VSS}
     M0  n  64   4    8   8  {IBN IBN VSS VSS}
     MX  n  64   4    8   8  {PR IBN VSS VSS}
     MP1 pl 40   4    8   8  {PR PR VDD VDD}
     MP2 pl 400  4    80  20 {BL PR VDD VDD}
-    MD  n  640  4    32  8  {BL BL VSS VSS}
-    MP3 pl 100  4    20  20 {BS PR VDD VDD}
-    MDS n  160  4    8   8  {BS BS SDS VSS}
+    MD  n  728  4    32  8  {BL BL VSS VSS}
 }
 # resistors: W, L, parallel count, nets; capacitors: W, L, parallel count, top, bottom
 set resistors {
@@ -40,9 +39,6 @@ set resistors {
     R3   1.41 48   1 {DR VDD}
     R4   0.69 100  1 {QCM QP}
     R5   0.69 100  1 {QCM QN}
-    RSK1 5.73 5.4  8 {VSS SKP}
-    RSK2 5.73 5.4  8 {VSS SKN}
-    RDS  5.73 21.5 1 {VSS SDS}
 }
 set capacitors {
     C1 30 30 3 QP VCTRL
@@ -143,7 +139,7 @@ load doublet
 set gap 200
 set y 0
 set y [place_row $resitems 0 $y 300]
-set y [place_row [concat [items M0] [items MX] [items MB1] [items MD] [items MDS] $capitems] 0 $y 300]
+set y [place_row [concat [items M0] [items MX] [items MB1] [items MD] $capitems] 0 $y 300]
 foreach row [centroid 4 16 {MS1 MS2}] { set y [place_row $row 0 $y $gap] }
 foreach row [centroid 5 16 {MT1 MT2 MT3 MT4}] { set y [place_row $row 0 $y $gap] }
 # input array: two rows, a dummy at each end; the fold pair beside it
@@ -154,7 +150,7 @@ foreach row $inrows frow $foldrows side {a b} {
     set row [concat [list [list dummy_${side}0 {*}$dummy]] $row [list [list dummy_${side}1 {*}$dummy]] $frow]
     set y [place_row $row 0 $y $gap]
 }
-set y [place_row [concat [items MF3] [items MP1] [items MP2] [items MP3]] 0 $y $gap]
+set y [place_row [concat [items MF3] [items MP1] [items MP2]] 0 $y $gap]
 foreach row [centroid 6 7 {ML1 ML2}] { set y [place_row $row 0 $y $gap] }
 trunks -300 $ports
 
@@ -163,6 +159,11 @@ select top cell
 lassign [box size] bw bh
 puts [format "doublet: %.2f x %.2f um" [expr {$bw * 0.005}] [expr {$bh * 0.005}]]
 gds write doublet.gds
-merged_netlist doublet
+# schematic names for the merged devices
+set kit_names {}
+foreach {name type w l nf per terms} $devices { lappend kit_names $name [dict get $kit $type] $terms }
+foreach {name w l m ends} $resistors { lappend kit_names $name sky130_fd_pr__res_high_po $ends }
+foreach {name w l m top bottom} $capacitors { lappend kit_names $name sky130_fd_pr__cap_mim_m3_1 [list $top $bottom] }
+merged_netlist doublet $kit_names
 if {[info exists env(LAYOUT_CHECK)]} { flat_check doublet }
 quit -noprompt

@@ -340,8 +340,14 @@ proc trunks {xright ports} {
 }
 
 # extracted netlist with parallel fingers merged into one device with M, and
-# every wiring capacitance: the same circuit in far fewer devices to simulate
-proc merged_netlist {cell} {
+# every wiring capacitance: the same circuit in far fewer devices to simulate.
+# names: {NAME model {D G S B}} (MOS) or {NAME model {A Z}} (resistor, MIM) per
+# schematic device; each merged device takes its schematic name (drain and
+# source in the schematic's order), so benches probe the same paths as on the
+# schematic. Shorted dummies become XDUMMY1, 2...; any other device with no
+# match keeps its number and is reported; parts of one device that do not
+# merge (the MIM units) get _1, _2 after the name.
+proc merged_netlist {cell {names {}}} {
     load $cell
     flatten ${cell}_flat
     load ${cell}_flat
@@ -356,7 +362,59 @@ proc merged_netlist {cell} {
     set f [open ${cell}_flat.spice]
     set text [string map [list "${cell}_flat " "$cell "] [read $f]]
     close $f
+    if {[llength $names]} { set text [schematic_names $text $names] }
     set f [open $cell.spice w]
     puts -nonewline $f $text
     close $f
+}
+
+proc schematic_names {text names} {
+    set out {}
+    array set used {}
+    set unnamed 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match {X[0-9]*} [lindex $words 0]]} { lappend out $line; continue }
+        # nodes run up to the model, the first word with a double underscore
+        set m [lsearch -glob $words *__*]
+        set model [lindex $words $m]
+        set nodes [lrange $words 1 [expr {$m - 1}]]
+        set params [lrange $words [expr {$m + 1}] end]
+        set found ""
+        foreach {name kind terms} $names {
+            if {![string match ${kind}* $model]} continue
+            if {[llength $terms] == 4} {
+                lassign $nodes d g s b
+                lassign $terms td tg ts tb
+                if {$g ne $tg || $b ne $tb} continue
+                if {$d eq $td && $s eq $ts} { set found $name; break }
+                if {$d eq $ts && $s eq $td} {
+                    # the schematic's drain first, with its areas
+                    set nodes [list $s $g $d $b]
+                    set params [string map {ad= AS= as= AD= pd= PS= ps= PD=} $params]
+                    set params [string tolower $params]
+                    set found $name; break
+                }
+            } elseif {[lsort [lrange $nodes 0 1]] eq [lsort $terms]} {
+                set found $name; break
+            }
+        }
+        if {$found eq "" && [lsort -unique $nodes] eq [list VSS]} {
+            set unique XDUMMY[incr unnamed]
+        } elseif {$found eq ""} {
+            set unique [lindex $words 0]
+            puts "merged_netlist: no schematic device for $line"
+        } elseif {[info exists used($found)]} {
+            set unique X${found}_[incr used($found)]
+        } else {
+            set used($found) 0
+            set unique X$found
+        }
+        lappend out [join [list $unique {*}$nodes $model {*}$params]]
+    }
+    # a device in more than one part would hide all but one from a probe
+    foreach name [array names used] {
+        if {$used($name) && [string match M* $name]} { puts "merged_netlist: $name is in [expr {$used($name) + 1}] parts" }
+    }
+    return [join $out \n]
 }

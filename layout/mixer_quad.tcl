@@ -6,6 +6,8 @@
 # GP and GN run as a twisted metal2 pair in the middle channel between VSS
 # shields on the guard rings. Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_quad.tcl
+# It writes build/layout/mixer_quad.gds and mixer_quad.spice, the extraction
+# with the switches under their schematic names (benches probe M1 and M2).
 # Sizes from the environment: QUAD_W, QUAD_NF, QUAD_L (um, each switch).
 
 set W  [expr {[info exists env(QUAD_W)]  ? $env(QUAD_W)  : 12}]
@@ -110,5 +112,9 @@ save mixer_quad
 select top cell
 puts [format "mixer_quad: W %s nf %s L %s, %.2f x %.2f um" $W $NF $L [expr {[lindex [box size] 0] * 0.005}] [expr {[lindex [box size] 1] * 0.005}]]
 gds write mixer_quad.gds
+# extraction with each switch's fingers merged under its schematic name
+set nmos sky130_fd_pr__nfet_01v8
+merged_netlist mixer_quad [list M1 $nmos {QP GP OUTP VSS}  M3 $nmos {QP GN OUTN VSS} \
+                                M4 $nmos {QN GN OUTP VSS}  M2 $nmos {QN GP OUTN VSS}]
 if {[info exists env(LAYOUT_CHECK)]} { flat_check mixer_quad }
 quit -noprompt

@@ -30,20 +30,12 @@ T {fold, VSG ~0.7 V at 1.6 mA} -500 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -430 0 0 {name=MF2 L=0.5 W=800 nf=80 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=l6 lab=VDD}
 T {fold, VSG ~0.7 V at 1.6 mA} 350 -455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -250 0 0 {name=MS1 L=4 W=5120 nf=256 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -250 0 0 {name=MS1 L=4 W=5824 nf=256 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -250 0 0 {name=l7 lab=VSS}
-T {1.6 mA sink, covers the swing} -500 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=MS2 L=4 W=5120 nf=256 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1.6 mA, covers the swing} -500 -255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=MS2 L=4 W=5824 nf=256 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -250 0 0 {name=l8 lab=VSS}
-T {1.6 mA sink, covers the swing} 350 -275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -580 -150 0 0 {name=RSK1 W=5.73 L=5.4 model=res_high_po spiceprefix=X mult=8}
-C {lab_pin.sym} -580 -120 0 0 {name=l9 lab=VSS}
-C {lab_pin.sym} -600 -150 0 0 {name=l10 lab=VSS}
-T {60 mV, cuts sink noise} -480 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 -150 0 0 {name=RSK2 W=5.73 L=5.4 model=res_high_po spiceprefix=X mult=8}
-C {lab_pin.sym} 620 -120 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 600 -150 0 0 {name=l12 lab=VSS}
-T {60 mV, cuts sink noise} 720 -175 0 0 0.2 0.2 {}
+T {1.6 mA, covers the swing} 350 -275 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 0 0 0 {name=M1 L=0.25 W=240 nf=48 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -280 0 0 0 {name=l13 lab=VSS}
 T {unit, 0.9 mA near VGS 0.66 V} -390 40 0 0 0.2 0.2 {}
@@ -62,22 +54,22 @@ T {580 ohm, sets Gm and IM3} -240 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 220 100 0 0 {name=R2 W=5.73 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 100 0 0 {name=l18 lab=VSS}
 T {580 ohm, sets Gm and IM3} 160 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MT1 L=4 W=3200 nf=160 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 200 0 0 {name=MT1 L=4 W=4000 nf=160 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 230 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} -280 200 0 0 {name=l20 lab=VSS}
-T {1 mA tail, 4 um for 1/f} -360 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 200 0 0 {name=MT2 L=4 W=3200 nf=160 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1.1 mA, wide for headroom at slow_hot} -360 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 200 0 0 {name=MT2 L=4 W=4000 nf=160 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 230 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} -80 200 0 0 {name=l22 lab=VSS}
-T {1 mA tail, 4 um for 1/f} -160 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MT3 L=4 W=3200 nf=160 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1.1 mA, wide for headroom at slow_hot} -160 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MT3 L=4 W=4000 nf=160 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 230 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 120 200 0 0 {name=l24 lab=VSS}
-T {1 mA tail, 4 um for 1/f} 40 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MT4 L=4 W=3200 nf=160 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1.1 mA, wide for headroom at slow_hot} 40 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MT4 L=4 W=4000 nf=160 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 230 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 320 200 0 0 {name=l26 lab=VSS}
-T {1 mA tail, 4 um for 1/f} 240 280 0 0 0.2 0.2 {}
+T {1.1 mA, wide for headroom at slow_hot} 240 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -760 -300 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
 T {5.4 pF, CM loop Miller} -790 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -300 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
@@ -95,7 +87,7 @@ T {sets D at VDD - 0.45 V} 1130 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -560 0 0 {name=MF3 L=0.5 W=20.0 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -560 0 0 {name=l31 lab=VDD}
 T {fold replica, 1/40} 1110 -565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -420 0 0 {name=MB1 L=4 W=128 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -420 0 0 {name=MB1 L=4 W=145.6 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -390 0 0 {name=l32 lab=VSS}
 C {lab_pin.sym} 1020 -420 0 0 {name=l33 lab=VSS}
 T {2 x IBN for replica} 1110 -425 0 0 0.2 0.2 {}
@@ -115,21 +107,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 100 0 0 {name=MP2 L=4 W=400 nf=80 mult=1
 C {lab_pin.sym} 1320 70 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 1320 100 0 0 {name=l41 lab=VDD}
 T {x10 of MP1, fast BL charge} 1280 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MD L=4 W=640 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MD L=4 W=728 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 330 0 0 {name=l42 lab=VSS}
 C {lab_pin.sym} 1320 300 0 0 {name=l43 lab=VSS}
-T {tail fingers and density, 200 uA} 1280 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1450 100 0 0 {name=MP3 L=4 W=100 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1470 70 0 0 {name=l44 lab=VDD}
-C {lab_pin.sym} 1470 100 0 0 {name=l45 lab=VDD}
-T {50 uA to the sink reference} 1490 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 300 0 0 {name=MDS L=4 W=160 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1470 300 0 0 {name=l46 lab=VSS}
-T {1/32 of a sink} 1560 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1470 400 0 0 {name=RDS W=5.73 L=21.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1470 430 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 1450 400 0 0 {name=l48 lab=VSS}
-T {32 x RSK} 1580 395 0 0 0.2 0.2 {}
+T {tail and sink reference, 220 uA} 1280 470 0 0 0.2 0.2 {}
 N -580 -590 -580 -460 {lab=DP}
 N -700 -530 -580 -530 {lab=DP}
 N -580 -530 320 -530 {lab=DP}
@@ -171,8 +152,6 @@ N 880 -340 880 -330 {lab=QN}
 N -880 -270 -880 -90 {lab=QCM}
 N 880 -270 880 -90 {lab=QCM}
 N -960 -90 880 -90 {lab=QCM}
-N -580 -220 -580 -180 {lab=SKP}
-N 620 -220 620 -180 {lab=SKN}
 N -400 -130 80 -130 {lab=FP}
 N -320 0 -320 -130 {lab=FP}
 N 80 0 80 -130 {lab=FP}
@@ -193,24 +172,18 @@ N 80 200 80 380 {lab=BL}
 N 280 200 280 380 {lab=BL}
 N -320 380 1260 380 {lab=BL}
 N 980 -420 940 -420 {lab=BL}
-N 940 -420 940 380 {lab=BL}
+N 940 -420 940 -60 {lab=BL}
+N 940 -60 940 380 {lab=BL}
 N 1320 130 1320 270 {lab=BL}
 N 1280 300 1260 300 {lab=BL}
 N 1260 300 1260 250 {lab=BL}
 N 1260 250 1320 250 {lab=BL}
 N 1260 300 1260 380 {lab=BL}
-N -660 -60 1390 -60 {lab=BS}
-N -620 -250 -660 -250 {lab=BS}
-N -660 -250 -660 -60 {lab=BS}
-N 580 -250 560 -250 {lab=BS}
-N 560 -250 560 -60 {lab=BS}
-N 1410 250 1390 250 {lab=BS}
-N 1390 250 1390 -60 {lab=BS}
-N 1470 130 1470 270 {lab=BS}
-N 1430 300 1410 300 {lab=BS}
-N 1410 300 1410 250 {lab=BS}
-N 1410 250 1470 250 {lab=BS}
-N 1470 330 1470 370 {lab=SDS}
+N -660 -60 940 -60 {lab=BL}
+N -620 -250 -660 -250 {lab=BL}
+N -660 -250 -660 -60 {lab=BL}
+N 580 -250 560 -250 {lab=BL}
+N 560 -250 560 -60 {lab=BL}
 N 1020 270 1020 200 {lab=IBN}
 N 980 300 960 300 {lab=IBN}
 N 960 300 960 250 {lab=IBN}
@@ -222,20 +195,17 @@ N 1170 130 1170 270 {lab=PR}
 N 1130 100 1110 100 {lab=PR}
 N 1110 100 1110 200 {lab=PR}
 N 1110 200 1170 200 {lab=PR}
-N 1170 200 1410 200 {lab=PR}
+N 1170 200 1260 200 {lab=PR}
 N 1280 100 1260 100 {lab=PR}
 N 1260 100 1260 200 {lab=PR}
-N 1430 100 1410 100 {lab=PR}
-N 1410 100 1410 200 {lab=PR}
 C {lab_pin.sym} -280 170 0 0 {name=l49 lab=S1P}
 C {lab_pin.sym} -80 170 0 0 {name=l50 lab=S1N}
 C {lab_pin.sym} 120 170 0 0 {name=l51 lab=S2P}
 C {lab_pin.sym} 320 170 0 0 {name=l52 lab=S2N}
 C {lab_pin.sym} 1260 380 0 0 {name=l53 lab=BL}
-C {lab_pin.sym} -660 -60 0 0 {name=l54 lab=BS}
+C {lab_pin.sym} -660 -60 0 0 {name=l54 lab=BL}
 C {lab_pin.sym} -650 -380 0 0 {name=l55 lab=FB}
 C {lab_pin.sym} 1020 -620 0 0 {name=l56 lab=DR}
 C {lab_pin.sym} 1110 200 0 0 {name=l57 lab=PR}
-C {lab_pin.sym} -580 -180 0 0 {name=l58 lab=SKP}
-C {lab_pin.sym} 620 -180 0 0 {name=l59 lab=SKN}
-C {lab_pin.sym} 1470 370 0 0 {name=l60 lab=SDS}
+C {lab_pin.sym} -580 -220 0 0 {name=l58 lab=VSS}
+C {lab_pin.sym} 620 -220 0 0 {name=l59 lab=VSS}
