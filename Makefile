@@ -25,38 +25,39 @@ test:
 	tclsh tests/all.tcl
 
 # every bench at the typical corner with its figures, then the benches that missed or failed
-typ: netlist
+typ: netlist layout
 	@failed=""; \
-	for bench in $(BENCHES) headroom trim; do \
+	for bench in $(BENCHES) headroom trim trim_edge; do \
 	  signoff sim $(CONFIG) $$bench --corner tt || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "make typ: missed or failed at tt:$$failed"; exit 1; fi
 
-corners: netlist
+corners: netlist layout
 	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
 	  for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 
-trim: netlist
+trim: netlist layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples $(DIE)
 
 # one call, since each signoff sim empties the bench's folder
-headroom: netlist
+headroom: netlist layout
 	signoff sim $(CONFIG) headroom --corner tt,slow_cold,slow_hot,fast_cold,fast_hot
 	tclsh bench/headroom/table.tcl doc/headroom.rst
 
 # one tt die and the im3 bench again at reltol 1e-5
-reltol: netlist
+reltol: netlist layout
 	signoff sim $(CONFIG) im3 --corner tt
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	tclsh bench/reltol/run.tcl doc/reltol.rst
 
 # the gain bench and one tt die again at maximum time steps of 1, 2 and 4 ps
-timestep: netlist
+timestep: netlist layout
 	signoff sim $(CONFIG) gain --corner tt
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	tclsh bench/reltol/run.tcl --step doc/reltol.rst
 
 check: netlist layout test
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 	tclsh bench/cputime.tcl build/signoff/dumtanh
 

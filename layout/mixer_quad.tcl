@@ -10,8 +10,8 @@
 # with the switches under their schematic names (benches probe M1 and M2).
 # Sizes from the environment: QUAD_W, QUAD_NF, QUAD_L (um, each switch).
 
-set W  [expr {[info exists env(QUAD_W)]  ? $env(QUAD_W)  : 12}]
-set NF [expr {[info exists env(QUAD_NF)] ? $env(QUAD_NF) : 4}]
+set W  [expr {[info exists env(QUAD_W)]  ? $env(QUAD_W)  : 24}]
+set NF [expr {[info exists env(QUAD_NF)] ? $env(QUAD_NF) : 8}]
 set L  [expr {[info exists env(QUAD_L)]  ? $env(QUAD_L)  : 0.15}]
 source layout/draw.tcl
 file mkdir build/layout

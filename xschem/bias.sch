@@ -72,7 +72,7 @@ C {lab_pin.sym} 1180 200 0 0 {name=l37 lab=VBP}
 C {lab_pin.sym} 1220 230 0 0 {name=l38 lab=IBF2}
 C {lab_pin.sym} 1220 200 0 0 {name=l39 lab=VDD}
 T {20 uA to ota2} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=RCM W=0.69 L=34.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=RCM W=0.69 L=35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 370 0 0 {name=l56 lab=VCMF}
 C {lab_pin.sym} 800 430 0 0 {name=l57 lab=VX}
 C {lab_pin.sym} 780 400 0 0 {name=l58 lab=VSS}

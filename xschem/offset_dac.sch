@@ -316,7 +316,7 @@ C {lab_pin.sym} 780 2000 0 0 {name=l410 lab=PDA}
 C {lab_pin.sym} 820 1970 0 0 {name=l411 lab=VDD}
 C {lab_pin.sym} 820 2000 0 0 {name=l412 lab=VDD}
 T {25 uA into VCMD} 840 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RCD W=0.69 L=37.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RCD W=0.69 L=38.1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1970 0 0 {name=l413 lab=VCMD}
 C {lab_pin.sym} 1200 2030 0 0 {name=l414 lab=VXD}
 C {lab_pin.sym} 1180 2000 0 0 {name=l415 lab=VSS}

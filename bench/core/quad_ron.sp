@@ -4,11 +4,11 @@
 vdd vdd 0 {vdd}
 vgp gp 0 {vdd}
 vgn gn 0 0
-* +-5 mV across each on switch around VCMQ = 0.27 VDD
-vqp qp 0 {0.27*vdd + 0.005}
-vqn qn 0 {0.27*vdd - 0.005}
-voutp outp 0 {0.27*vdd}
-voutn outn 0 {0.27*vdd}
+* +-5 mV across each on switch around VCMQ = 2/9 VDD
+vqp qp 0 {2/9*vdd + 0.005}
+vqn qn 0 {2/9*vdd - 0.005}
+voutp outp 0 {2/9*vdd}
+voutn outn 0 {2/9*vdd}
 
 xdut qp qn gp gn outp outn 0 mixer_quad
 
