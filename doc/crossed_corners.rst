@@ -46,6 +46,7 @@ least fold current (µA)                  printed         695.5       577.2     
 Every row of the specification and of the project holds at all three crossings. The one finding is headroom
 at ff_low_hot, where fast devices at 125 C meet the lowest supply: the constant-gm currents of the OTAs are
 at their highest, and at the ±400 mV instants of the headroom sweep ota2's PMOS cascodes reach −6.8 mV of
-VDS − VDSAT and the doublet tails 41.8 mV, under the 50 mV aim. IM3 there is −48.6 dBc, 1.5 dB under the
-locked corners' worst, which is the cost of the cascodes' brief excursion into triode. It is not yet mended
-and stands in signoff/pending as ``crossed_headroom``.
+VDS − VDSAT and the doublet tails 41.8 mV, under the 50 mV aim. IM3 there is −48.6 dBc, 0.6 dB above the
+worst of the locked corners (−49.2 dBc at slow_cold in the same series of runs); how much of that the
+cascodes' excursion costs was not separated. It is not yet mended and stands in signoff/pending as
+``crossed_headroom``.
