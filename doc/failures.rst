@@ -191,8 +191,23 @@ Doublet tails and IM3 at slow_cold
   the same size cost tail margin at slow_hot (33 mV with 15% more). The tails are now 4000 µm wide (from
   3200) and carry 10% more current, which keeps 50.7 mV at slow_hot.
 
+Layout: device names in the merged extraction
+  The benches probe doublet and quad devices by their schematic names (fold and sink margins in ``gain``,
+  the device table in ``headroom``), and an extracted netlist renumbers them. The merged extraction now
+  gives each device its schematic name, with drain and source in the schematic's order. The first naming
+  pass left the resistors unnamed because Magic writes a third terminal, the body, for res_high_po; the
+  match now uses the first two nodes only.
+
+Layout: quad Ron row against the old budget
+  The core's quad_ron row was first set at the architecture's 60 Ω, the budget of 24 µm switches, and
+  failed while the switches were 12 µm wide (147.1 Ω at slow_cold on the schematic). The switches are
+  24 µm again (60.2 Ω), and the row bounds the drawn cell at 1.15 times its schematic.
+
+Bench: a schematic run empties the extracted run's folder
+  ``signoff sim ... --schematic`` writes into the same bench folder as the extracted run and empties it
+  first, which wiped the headroom device table of an extracted run. The extracted case is run last.
+
 Still open
-  Three rows miss at one corner each in the whole sign-off run: IM3 at slow_cold (−39.97 dBc), where the
-  constant-gm bias leaves the fold sinks short of current at −40 C; noise at ss, 1.62 V and 125 C
-  (31.06 nV/√Hz), from the filter resistors and the doublet; and ota2's common-mode loop margin at fast_hot
-  (37.7°). No fix has been tried yet; each stands in signoff/pending.
+  At ff, 1.62 V and 125 C, a crossing outside the locked corners, ota2's PMOS cascodes reach −6.8 mV of
+  VDS − VDSAT and the doublet tails 41.8 mV at the ±400 mV instants (doc/crossed_corners.rst). Every row
+  holds there. No fix has been tried yet; it stands in signoff/pending.
