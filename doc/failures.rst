@@ -3,8 +3,8 @@ Design failures
 
 Each failure met during design, with its cause and the fix. Every figure is from schematic simulation,
 unless it is said to be extracted: the block benches in bench/blocks, or ``signoff sim
-signoff/dumtanh.toml BENCH --corner C`` of the bench and corner named, run on 2026-12-19 for the notes up to
-"Still open" of the first landing's order and on 2026-12-20 for the rest.
+signoff/dumtanh.toml BENCH --corner C`` of the bench and corner named. The notes before "Transconductor CM error after the bias split" were run on 2026-12-19,
+the rest on 2026-12-20.
 
 Bias core locked at slow_cold
   The first start-up device sat between the PMOS diode node (VBP) and the NMOS diode node (VBN). At
