@@ -164,7 +164,8 @@ Severity is that of the failing case had the plan been built unchanged.
      - moderate
      - The quad is drawn as a cross-quad with GP and GN as a symmetric pair shielded by VSS from OUTP
        and OUTN.
-     - ``signoff extract`` of mixer_quad (README); the trim rows on the extracted core
+     - ``signoff extract signoff/core.toml mixer_quad``: the differential imbalance of the four gate-to-output
+       couplings is −0.003 fF (README); the trim rows run on the extracted core
    * - L4
      - The carrier runs' 1 ps maximum step fixed the step count, so the reltol comparison said nothing
        about time-step error, and the trim dies took 94% of about 250 CPU-minutes.
