@@ -35,6 +35,17 @@ proc mag_rects {file layer} {
     return $rects
 }
 
+# one kit device from Magic's generator, saved as a cell of its own
+proc kit_cell {dev type p} {
+    cellname create $dev
+    load $dev
+    sky130::${type}_draw $p
+    property library sky130
+    property gencell $type
+    property parameters $p
+    save $dev
+}
+
 # A kit device in a cell of its own, with its fingers strapped:
 # gate contacts joined by metal1 bars and a metal1 column on the left,
 # odd diffusion strips (drain) on a metal2 bar in the upper half,
@@ -44,13 +55,7 @@ proc mag_rects {file layer} {
 proc mos_unit {cell type w l nf} {
     set p [dict merge [sky130::${type}_defaults] [list w $w l $l nf $nf viagb 100]]
     set dev ${cell}_dev
-    cellname create $dev
-    load $dev
-    sky130::${type}_draw $p
-    property library sky130
-    property gencell $type
-    property parameters $p
-    save $dev
+    kit_cell $dev $type $p
     set magfile $dev.mag
     set diffc [concat [mag_rects $magfile ndiffc] [mag_rects $magfile pdiffc]]
     set pc [mag_rects $magfile polycont]
@@ -186,13 +191,7 @@ proc unit_res {cell w l} {
     set type sky130_fd_pr__res_high_po_$type
     set p [dict merge [sky130::${type}_defaults] [list w $w l $l]]
     set dev ${cell}_dev
-    cellname create $dev
-    load $dev
-    sky130::${type}_draw $p
-    property library sky130
-    property gencell $type
-    property parameters $p
-    save $dev
+    kit_cell $dev $type $p
     select top cell
     lassign [box values] bx1 by1 bx2 by2
     set ys {}
@@ -212,13 +211,7 @@ proc unit_mim {cell w l} {
     set type sky130_fd_pr__cap_mim_m3_1
     set p [dict merge [sky130::${type}_defaults] [list w $w l $l]]
     set dev ${cell}_dev
-    cellname create $dev
-    load $dev
-    sky130::${type}_draw $p
-    property library sky130
-    property gencell $type
-    property parameters $p
-    save $dev
+    kit_cell $dev $type $p
     set m3 [bbox_of [mag_rects $dev.mag metal3]]
     set cm [bbox_of [mag_rects $dev.mag mimcap]]
     lassign $m3 mx1 my1 mx2 my2
