@@ -403,6 +403,10 @@ proc schematic_names {text names} {
             set used($found) 0
             set unique X$found
         }
+        # m copies share one mismatch draw; the kit scales the draw by its mult
+        if {[string match *fet* $model] && [regexp -nocase {(?:^| )m=(\S+)} $params -> count] && ![string match -nocase *mult=* $params]} {
+            lappend params mult=$count
+        }
         lappend out [join [list $unique {*}$nodes $model {*}$params]]
     }
     # a device in more than one part would hide all but one from a probe
