@@ -44,7 +44,7 @@ clp outp 0 0.25p
 cln outn 0 0.25p
 
 .options reltol=1e-4 vntol=1e-6 abstol=1e-12 method=gear
-.tran 0.1n 1.5u 0 0.2n
+.tran 0.1n 1.5u 0 0.4n
 .save v(outp) v(outn)
 .control
 set num_threads=1
