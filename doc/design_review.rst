@@ -134,9 +134,10 @@ Severity is that of the failing case had the plan been built unchanged.
    * - S5
      - VCMF cannot give both the doublet tails and the OTA outputs 100 mV of margin at the slow corners.
      - moderate
-     - The OTA tops, cascodes and sinks are in the headroom table. Not fixed yet: VCMF now sits 0.4 V above
-       the replica's VGS, which gives the tails 64 mV at tt but leaves the OTA cascodes in triode at
-       slow_hot. Open in signoff/pending.
+     - The OTA tops, cascodes and sinks are in the headroom table. VCMF is now one lvt VGS plus 0.38 V of
+       the reference current times poly, the OTA cascodes have a wide-swing bias and the doublet tails are
+       wider: every device keeps at least 53 mV at every corner on the extracted core. At the crossing
+       ff, 1.62 V and 125 C ota2's cascodes still reach −6.8 mV (signoff/pending, crossed_headroom).
      - ``make headroom``
    * - L1
      - The DAC replica was driven by a tap on a string from VCMF, which followed the constant-gm current:
