@@ -157,7 +157,7 @@ Severity is that of the failing case had the plan been built unchanged.
      - The last buffer stage is skewed so the gates cross high, and VCMQ is 2/9 of VDD, which lowers the
        threshold that the gates must cross. The gain bench measures against VCMQ plus the switch's
        threshold at the operating point.
-     - ``gain`` at every corner: ``nonconducting_pct`` at most 8.8% (row switch_gap)
+     - ``gain`` at every corner: ``nonconducting_pct`` at most 7.8%, at slow_cold (row switch_gap)
    * - L3
      - Gate feedthrough arrives about 90° from the converted carrier and the DAC cannot cancel it; 1.5 to
        2 fF of unbalanced GP/GN-to-OUT coupling would use up the 40 dB trimmed limit, and the symmetric
@@ -224,7 +224,7 @@ Severity is that of the failing case had the plan been built unchanged.
      - Mirrors 6 µm long, the VBE copy device kept saturated, RZ2 chosen for a flat I·R, DAC mirrors 4 and
        8 µm long. I·R of the core moves −4.6% to +2% about tt over the corners; supply sensitivity from the
        PTAT pair's VDS remains (about 3% from 1.62 to 1.98 V).
-     - ``dac`` at every corner: 0.961 to 1.032 mV
+     - ``dac`` at every corner: 0.960 to 1.032 mV
    * - B4
      - A step within ±10% of 0.95 mV allows 0.855 mV, but ±30 mV of range over 63 steps needs 0.952 mV.
      - moderate

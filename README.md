@@ -11,55 +11,105 @@ production.
  INP,INN ─> lowpass_filter ─F─> doublet ─D─> fold (PMOS CG) ─Q─> mixer_quad ─> OUTP,OUTN ─> 100 Ω ‖ 0.25 pF
             ota, ota            │ PMOS loads    NMOS sinks          │ gates G
             (Tow-Thomas)        │ ^ load_cmfb senses Q              lo_buffer x2 <─ LOP, LON
-                                └─ offset_dac at D <─ TRIM[5:0], unit current from a replica of both pairs
- bias: constant-gm core with start-up; VCMF (lvt VGS replica + 0.4 V, also on pin VCM); VCMQ = 0.27 VDD
+                                └─ offset_dac at D <─ TRIM[5:0], drive from a replica of both pairs
+ bias: constant-gm core for the OTAs; reference core (PTAT pair + VBE copy, I ≈ V_BG / R) for the doublet,
+       load_cmfb and offset_dac; VCMF = lvt VGS replica + 0.38 V (also on pin VCM); VCMQ = 2/9 VDD
 ```
 
 The doublet is the design's technique: two nfet_01v8_lvt pairs in a 1:4 width ratio with opposite built-in
 offsets, each on split tails with a res_high_po between its sources, so that the summed Gm stays flat over the
 swing.
 
+The doublet's tails, fold sinks, the load CM amplifier and the DAC take their currents from a reference
+core whose current is a bandgap voltage over res_high_po. The signal current is the input voltage over the
+same poly, so the fold sinks keep the same share of headroom over the signal peaks at every corner, and the
+DAC's replica is driven by that current through a resistor of its own, so its input-referred step is a poly
+ratio times a bandgap voltage. The filter's OTAs stay on a constant-gm core, which holds their gm, and so the
+filter's response and loop margins, over process and temperature.
+
+The doublet and the mixer quad are drawn in Magic (`layout/`) and every channel row is simulated with their
+extracted netlists (capacitance only); the filter, bias, load CM amplifier, DAC and LO buffers stay schematic.
+
 ## Results
 
-All figures come from schematic simulation: no block is drawn yet, so none is extracted, and there is no
-model. The rows were measured by the whole sign-off run `signoff run signoff/dumtanh.toml` of 2026-12-19
-(36.5 minutes on 8 cores), except the three trim rows, which come from the rerun
-`signoff sim signoff/dumtanh.toml trim --corner tt,slow_hot,fast_hot --samples 5` of the same day after the
-trim bench was corrected to search at 1.8 V and 27 C. "Worst" is the worst corner or die.
+Every figure below comes from the whole sign-off of a clean clone, `bash .ci/run` on commit ec4e234 of
+2026-12-20 with an empty HOME (`make check`: `signoff run signoff/core.toml`, then `signoff run
+signoff/dumtanh.toml`). Every channel row simulates the doublet and the quad from their extracted layouts
+(capacitance only) and the filter, bias, load CM amplifier, DAC and LO buffers as schematic; signoff labels
+such a partly drawn channel "on the schematic". "Worst" is the worst corner or die; rows marked own are
+the project's, in `signoff/dumtanh.toml`.
 
-| row | limit | tt | worst | where | status |
-|---|---|---|---|---|---|
-| conversion gain, typical | ≥ −15 dB | −9.37 dB | −9.37 dB | tt | met |
-| conversion gain | ≥ −15 dB | −9.37 dB | −10.81 dB | slow_hot | met |
-| baseband IM3, worst of codes 0, 32, 63 | ≤ −45 dBc | −49.74 dBc | −39.97 dBc | slow_cold | missed at slow_cold, pending |
-| carrier leakage after trim | ≥ 40 dB | 56.2 dB | 54.8 dB | fast_hot die 4 | met, 15 dies |
-| carrier leakage, code held over V and T | ≥ 33 dB | 52.8 dB | 50.3 dB | fast_hot die 4 | met, 15 dies |
-| carrier leakage before trim | printed | 37.0 dB | 36.8 dB | fast_hot | 15 dies |
-| DAC step, input-referred | printed (0.95 mV) | 0.90 to 0.98 mV | 0.89 to 1.03 mV | all dies | |
-| input noise at 1 MHz, 125 C, worst code | ≤ 30 nV/√Hz | 29.24 | 31.06 | ss, 1.62 V | missed at the slow corners, pending |
-| quad's share of the noise (estimate) | printed | 0.073 nV/√Hz | 0.091 nV/√Hz | ss | estimate, see below |
-| filter loop phase margin | ≥ 55° | 75.0° | 67.5° | fast_hot | met |
-| filter OTA CM loop phase margin | ≥ 45° | 59.2° | 37.7° | fast_hot | missed at fast_hot, pending |
-| transconductor CM loop phase margin | ≥ 45° | 58.5° | 56.6° | fast_cold | met |
-| filter CM error, LO running | ≤ 50 mV | 1.3 mV | 5.7 mV | slow_hot | met |
-| transconductor CM error, LO running | ≤ 50 mV | 3.0 mV | 5.9 mV | slow_hot | met |
-| start-up settling (ramp, and core released from zero) | ≤ 20 µs | 6.6 µs | 9.8 µs | slow_cold | met |
-| supply power | ≤ 36 mW | 29.6 mW | | tt | met |
-| model IM3 against transistors | ≤ 2 dB | | | | no model yet, pending |
-| ACPR (model) | ≤ −40 dBc, stretch | | | | no model yet |
+| row | limit | tt | worst | where |
+|---|---|---|---|---|
+| conversion gain, typical | ≥ −15 dB | −10.17 | −10.17 | tt |
+| conversion gain | ≥ −15 dB | −10.17 | −12.42 | slow_hot |
+| baseband IM3, worst of codes 0, 32, 63 | ≤ −45 dBc | −53.82 | −48.58 | slow_cold |
+| baseband IM3 on the five mismatch dies at slow_cold (own row) | ≤ −45 dBc |  | −46.79 | slow_cold sample 1 |
+| carrier leakage after trim, 15 dies | ≥ 40 dB | 58.24 | 55.21 | slow_hot sample 4 |
+| carrier leakage, code held over V and T, 15 dies | ≥ 33 dB | 52.94 | 50.41 | slow_hot sample 4 |
+| carrier leakage before trim, 15 dies | printed | 36.01 | 36 | fast_hot sample 2 |
+| 25 mV edge die, after trim (own row) | ≥ 40 dB | 52.9 | 52.9 | tt |
+| 25 mV edge die, code held (own row) | ≥ 33 dB | 45.07 | 45.07 | tt |
+| DAC step, input-referred (own row) | 0.855 to 1.045 mV | 0.9977 | 0.9603 to 1.032 | slow_cold, fast_cold |
+| DAC range, input-referred (own row) | ≥ 60 mV | 62.86 | 60.5 | slow_cold |
+| DAC step from the trim fit, 15 dies | printed | 0.9888 to 1.077 | 0.9788 to 1.086 | slow_hot sample 4, fast_hot sample 5 |
+| input noise at 1 MHz, 125 C, worst code | ≤ 30 nV/√Hz | 24.73 | 26.51 | slow_cold temp=125 |
+| quad's share of the noise (estimate) | printed | 0.073 | 0.098 | slow_cold temp=125 |
+| filter loop phase margin | ≥ 55° | 65.94 | 63.68 | fast_hot |
+| filter OTA CM loop phase margin | ≥ 45° | 67.73 | 60.69 | fast_cold |
+| transconductor CM loop phase margin | ≥ 45° | 65.98 | 64 | fast_cold |
+| filter CM error, LO running | ≤ 50 mV | 10.39 | 13.73 | slow_hot |
+| transconductor CM error, LO running | ≤ 50 mV | 3.414 | 6.326 | slow_hot |
+| start-up settling (ramp, and both cores released from zero) | ≤ 20 µs | 8.295 | 12.43 | slow_cold |
+| supply power | ≤ 36 mW | 34.5 | 34.5 | tt |
+| both switch pairs off, share of the LO cycle (own row) | ≤ 10 % | 0 | 7.829 | slow_cold |
 
-The quad's noise share is an estimate: it is the static quad's on-switch share from `.noise`, multiplied
-by √2 for the two switch pairs that take turns. The switching instants themselves are not simulated, since
-ngspice has no periodic noise analysis. The 100 Ω load's own noise (6.4 nV/√Hz referred to the input at tt)
-is left out of the noise row and printed apart as `load_nv`.
+The model rows are not measured, because the behavioural model is not built yet: `model_im3_agreement`
+stands in `signoff/pending`, and the stretch ACPR row is printed as not measured. The quad's noise share is an estimate: the static
+quad's on-switch share from `.noise` times √2 for the two switch pairs that take turns, since ngspice has
+no periodic noise analysis. The 100 Ω load's own noise is left out of the noise row and printed apart as
+`load_nv`.
 
-The open rows are corner work. At slow_cold the constant-gm bias leaves the fold sinks short of current,
-and the fold devices nearly cut off at the signal peaks (108 µA left, see `doc/headroom.rst`), which
-costs the IM3. The same table shows the doublet tails with 28 to 177 mV of margin and ota2's PMOS
-cascodes in triode at slow_hot, both short of the 100 mV target.
+The sign-off simulates 2,294,837 transient time points (bench/cputime.tcl at the end of `make check`),
+39% of the 5.9 million counted at the first landing, 1.70 million of them in the 15 trim dies. The
+clean-clone run took 45 minutes of wall time on this 8-core machine, with a `make typ` run beside it for most
+of that time; its ngspice runs add up to 208 minutes of elapsed time, and the core's sign-off took about
+10 minutes more. The maximum step of the carrier runs is 4 ps and that of the IM3 runs 0.4 ns, each chosen
+by a recorded comparison (doc/reltol.rst). The 4 ps comparison was made on the schematic of an earlier
+state of this design (the LO buffers of this landing, 12 µm switches, the doublet before its last resize)
+and was not repeated on the extracted core.
 
-Two runs with one seed and one code give the same leakage to seven digits (code 32 of tt die 1 rerun by
-hand: 8.392347e-12 W both times), so the trim search sees one mismatch draw per die.
+Figures of the project's own that no row holds: the headroom table (doc/headroom.rst, `make headroom` on
+the extracted core) keeps every stacked device at least 53 mV from saturation at the ±400 mV instants at
+every corner, and the crossings of the specification's ranges outside the locked corners are in
+doc/crossed_corners.rst. At ff, 1.62 V and 125 C ota2's cascodes reach −6.8 mV there, which stands open in
+`signoff/pending`.
+
+## Drawn core
+
+The doublet and the quad are each one Magic Tcl script (`layout/doublet.tcl`, `layout/mixer_quad.tcl`,
+sharing `layout/draw.tcl`) that places the kit's devices from Magic's generators with sizes as parameters and
+wires them with straight metal and vias. In the doublet each 1:4 pair and its opposed twin share one
+common-centroid array with dummies at its ends; loads, tails, fold devices and sinks are common-centroid
+pairs. The quad is a cross-quad whose GP and GN run as a symmetric pair with VSS shields between them and
+OUTP and OUTN. `signoff/core.toml` (kind analog) passes DRC and LVS on both cells, catches the planted
+layout fault (`tests/faults/quad_gate_on_wrong_phase.patch`, M4's gate strap on the wrong phase), and holds
+one row on each cell alone. Figures from `signoff extract signoff/core.toml mixer_quad` and the core
+sign-off of the clean-clone run below:
+
+| item | figure |
+|---|---|
+| doublet area | 638.04 × 587.05 µm (374,530 µm²) |
+| mixer_quad area | 15.32 × 12.10 µm (183.7 µm²) |
+| Q nets, extracted | QP, QN 2,761 fF each in the doublet (1,055 fF of it to VSS, 994 fF to the tail and sink gate line BL), 12.5 fF each in the quad |
+| G nets, extracted | GP 10.50 fF, GN 10.49 fF |
+| OUT nets, extracted | OUTP, OUTN 15.32 fF each |
+| gate-to-output coupling | GP–OUTP 1.156, GP–OUTN 1.157, GN–OUTP 1.172, GN–OUTN 1.170 fF |
+| differential imbalance, (GP–OUTP + GN–OUTN) − (GP–OUTN + GN–OUTP) | −0.003 fF (aim under 0.5 fF) |
+
+The wire loads between blocks in `spice/dumtanh.spice` were re-estimated from these sizes at about
+0.15 fF/µm. The smallest MIM of the kit (about 33 fF with its periphery) stands for the short wires at D,
+Q, G and OUT, which is more than they are; F, about 150 µm from the filter, gets 48 fF.
 
 ## Ports
 
@@ -69,7 +119,7 @@ hand: 8.392347e-12 W both times), so the trim search sees one mismatch draw per 
 | INP, INN | input | baseband, 200 mV peak differential per tone at full swing, common mode from VCM |
 | VCM | output | the input common mode that the baseband driver must use (high impedance, no load) |
 | LOP, LON | input | 2.4 GHz LO, rail to rail; LOP high and LON low hold the quad static |
-| OUTP, OUTN | output | to the driver, 100 Ω differential and 0.25 pF per side; DC at VCMQ |
+| OUTP, OUTN | output | to the driver, 100 Ω differential and 0.25 pF per side; DC at VCMQ (2/9 VDD) |
 | TRIM5 to TRIM0 | input | offset DAC code, static CMOS levels; code 32 is the reset code |
 
 The channel has no clocked logic. The trim code is a static pin held by the chip's register file, so the
@@ -80,31 +130,36 @@ sign-off's logic items (logic bench, reset test, OpenROAD flow and logic fault) 
 Two commands cover the normal work:
 
 ```
-make typ      # every bench at the typical corner, with its figures
-make check    # netlists from source, the Tcl tests, then signoff run on signoff/dumtanh.toml
+make typ      # every bench at the typical corner with its figures; names the benches that missed and exits 1
+make check    # netlists and layouts from source, the Tcl tests, then signoff run on signoff/core.toml and signoff/dumtanh.toml
 ```
 
-`make check` takes about 37 minutes on 8 cores (about 250 CPU-minutes, 94% of them in the 15 trim dies),
-which is over the 30-minute aim. `make corners`, `make trim CORNER=c DIE=n` (n mismatch dies; 0 gives one die without mismatch), `make headroom` and
-`make reltol` run the longer sweeps; the DAC and headroom benches feed no row, so `signoff run` leaves them
-out and these targets run them.
-`make model`, `make acpr` and `make datasheet` belong to the behavioural model, which is not built yet, and
-stop with a message.
+`make check` prints the CPU seconds and the transient time points of every bench at its end
+(bench/cputime.tcl). `make layout` draws the core into `build/layout/`. `make corners`, `make trim CORNER=c
+DIE=n` (n mismatch dies; 0 gives one die without mismatch), `make headroom`, `make reltol` and `make
+timestep` run the longer sweeps and comparisons; the headroom bench feeds no row, so `signoff run` leaves
+it out and its target runs it. The crossings of the specification's ranges that the locked corners do not
+visit are run by hand with `signoff sim bench/crossed/crossed.toml BENCH --corner
+ff_low_hot,ff_hot_rc_high,ss_cold_rc_low` (doc/crossed_corners.rst). `make model`, `make acpr` and `make
+datasheet` belong to the behavioural model, which is not built yet, and stop with a message.
 
 The project needs `signoff`, the sign-off tool installed on this machine kind, together with ngspice,
-xschem, Tcl 8.6 with tcllib and the sky130A kit under `$PDK_ROOT`. `.ci/run` checks for each of them and
-installs the Debian packages it uses. Only a run whose last line is `SIGNOFF PASS` is signed off. Until the
-model and the drawn core exist, the verdict is `SIGNOFF OPEN`, with every open item in `signoff/pending`.
+xschem, Magic, Tcl 8.6 with tcllib and the sky130A kit under `$PDK_ROOT`. `.ci/run` checks for each of them
+and installs the Debian packages it uses. Only a run whose last line is `SIGNOFF PASS` is signed off. Until
+the model exists, the channel's verdict is `SIGNOFF OPEN`, with every open item in `signoff/pending`.
 
 ## Repository
 
 | folder | content |
 |---|---|
-| `xschem/` | leaf cells (`ota`, `doublet`, `load_cmfb`, `offset_dac`, `mixer_quad`, `lo_buffer`, `bias`) and `lowpass_filter` |
-| `spice/` | `dumtanh.spice`, the channel, with estimated wire loads |
-| `bench/` | ngspice decks, their Tcl post scripts, the trim, stability and headroom command benches, and `lib/measure.tcl` |
+| `xschem/` | leaf cells (`ota`, `doublet`, `load_cmfb`, `offset_dac`, `mixer_quad`, `lo_buffer`, `bias`) and `lowpass_filter`; `doublet` and `mixer_quad` are drawn with wires, the others are still grids of devices joined by labels |
+| `spice/` | `dumtanh.spice`, the channel, with estimated wire loads on the nets between blocks |
+| `layout/` | Magic Tcl scripts of the drawn core: `doublet.tcl`, `mixer_quad.tcl` and their shared `draw.tcl` |
+| `bench/` | ngspice decks, their Tcl post scripts, the trim, stability and headroom command benches, `lib/` measurements |
+| `bench/core/` | the drawn cells' own benches (quad on-resistance, doublet Gm) |
+| `bench/crossed/` | the crossed-corner configuration, run outside CI |
 | `bench/blocks/` | development benches of single blocks |
 | `trim/` | `trim.tcl`, the production trim procedure |
 | `tests/` | Tcl tests; `cases/` holds inputs written here and `faults/` the planted faults |
-| `signoff/` | `dumtanh.toml`, the copied locked limits, and `pending` |
-| `doc/` | design review, failure notes, headroom table |
+| `signoff/` | `dumtanh.toml`, `core.toml`, the copied locked limits, and `pending` |
+| `doc/` | design review, failure notes, headroom table, solver tolerances, crossed corners, layout pictures |
