@@ -94,8 +94,8 @@ common-centroid array with dummies at its ends; loads, tails, fold devices and s
 pairs. The quad is a cross-quad whose GP and GN run as a symmetric pair with VSS shields between them and
 OUTP and OUTN. `signoff/core.toml` (kind analog) passes DRC and LVS on both cells, catches the planted
 layout fault (`tests/faults/quad_gate_on_wrong_phase.patch`, M4's gate strap on the wrong phase), and holds
-one row on each cell alone. Figures from `signoff extract signoff/core.toml mixer_quad` and the core
-sign-off of the clean-clone run below:
+one row on each cell alone. The capacitances come from `signoff extract signoff/core.toml` of each cell
+(2026-12-20), the areas from the core sign-off of the clean-clone run above:
 
 | item | figure |
 |---|---|
