@@ -39,30 +39,30 @@ signoff/dumtanh.toml`). Every channel row simulates the doublet and the quad fro
 such a partly drawn channel "on the schematic". "Worst" is the worst corner or die; rows marked own are
 the project's, in `signoff/dumtanh.toml`.
 
-| row | limit | tt | worst | where |
-|---|---|---|---|---|
-| conversion gain, typical | ≥ −15 dB | −10.17 | −10.17 | tt |
-| conversion gain | ≥ −15 dB | −10.17 | −12.42 | slow_hot |
-| baseband IM3, worst of codes 0, 32, 63 | ≤ −45 dBc | −53.82 | −48.58 | slow_cold |
-| baseband IM3 on the five mismatch dies at slow_cold (own row) | ≤ −45 dBc |  | −46.79 | slow_cold sample 1 |
-| carrier leakage after trim, 15 dies | ≥ 40 dB | 58.24 | 55.21 | slow_hot sample 4 |
-| carrier leakage, code held over V and T, 15 dies | ≥ 33 dB | 52.94 | 50.41 | slow_hot sample 4 |
-| carrier leakage before trim, 15 dies | printed | 36.01 | 36 | fast_hot sample 2 |
-| 25 mV edge die, after trim (own row) | ≥ 40 dB | 52.9 | 52.9 | tt |
-| 25 mV edge die, code held (own row) | ≥ 33 dB | 45.07 | 45.07 | tt |
-| DAC step, input-referred (own row) | 0.855 to 1.045 mV | 0.9977 | 0.9603 to 1.032 | slow_cold, fast_cold |
-| DAC range, input-referred (own row) | ≥ 60 mV | 62.86 | 60.5 | slow_cold |
-| DAC step from the trim fit, 15 dies | printed | 0.9888 to 1.077 | 0.9788 to 1.086 | slow_hot sample 4, fast_hot sample 5 |
-| input noise at 1 MHz, 125 C, worst code | ≤ 30 nV/√Hz | 24.73 | 26.51 | slow_cold temp=125 |
-| quad's share of the noise (estimate) | printed | 0.073 | 0.098 | slow_cold temp=125 |
-| filter loop phase margin | ≥ 55° | 65.94 | 63.68 | fast_hot |
-| filter OTA CM loop phase margin | ≥ 45° | 67.73 | 60.69 | fast_cold |
-| transconductor CM loop phase margin | ≥ 45° | 65.98 | 64 | fast_cold |
-| filter CM error, LO running | ≤ 50 mV | 10.39 | 13.73 | slow_hot |
-| transconductor CM error, LO running | ≤ 50 mV | 3.414 | 6.326 | slow_hot |
-| start-up settling (ramp, and both cores released from zero) | ≤ 20 µs | 8.295 | 12.43 | slow_cold |
-| supply power | ≤ 36 mW | 34.5 | 34.5 | tt |
-| both switch pairs off, share of the LO cycle (own row) | ≤ 10 % | 0 | 7.829 | slow_cold |
+| row | limit | tt | worst | where | netlist |
+|---|---|---|---|---|---|
+| conversion gain, typical | ≥ −15 dB | −10.17 | −10.17 | tt | extracted core |
+| conversion gain | ≥ −15 dB | −10.17 | −12.42 | slow_hot | extracted core |
+| baseband IM3, worst of codes 0, 32, 63 | ≤ −45 dBc | −53.82 | −48.58 | slow_cold | extracted core |
+| baseband IM3 on the five mismatch dies at slow_cold (own row) | ≤ −45 dBc |  | −46.79 | slow_cold sample 1 | extracted core |
+| carrier leakage after trim, 15 dies | ≥ 40 dB | 58.24 | 55.21 | slow_hot sample 4 | extracted core |
+| carrier leakage, code held over V and T, 15 dies | ≥ 33 dB | 52.94 | 50.41 | slow_hot sample 4 | extracted core |
+| carrier leakage before trim, 15 dies | printed | 36.01 | 36 | fast_hot sample 2 | extracted core |
+| 25 mV edge die, after trim (own row) | ≥ 40 dB | 52.9 | 52.9 | tt | extracted core |
+| 25 mV edge die, code held (own row) | ≥ 33 dB | 45.07 | 45.07 | tt | extracted core |
+| DAC step, input-referred (own row) | 0.855 to 1.045 mV | 0.9977 | 0.9603 to 1.032 | slow_cold, fast_cold | extracted core |
+| DAC range, input-referred (own row) | ≥ 60 mV | 62.86 | 60.5 | slow_cold | extracted core |
+| DAC step from the trim fit, 15 dies | printed | 0.9888 to 1.077 | 0.9788 to 1.086 | slow_hot sample 4, fast_hot sample 5 | extracted core |
+| input noise at 1 MHz, 125 C, worst code | ≤ 30 nV/√Hz | 24.73 | 26.51 | slow_cold temp=125 | extracted core |
+| quad's share of the noise (estimate) | printed | 0.073 | 0.098 | slow_cold temp=125 | extracted core |
+| filter loop phase margin | ≥ 55° | 65.94 | 63.68 | fast_hot | extracted core |
+| filter OTA CM loop phase margin | ≥ 45° | 67.73 | 60.69 | fast_cold | extracted core |
+| transconductor CM loop phase margin | ≥ 45° | 65.98 | 64 | fast_cold | extracted core |
+| filter CM error, LO running | ≤ 50 mV | 10.39 | 13.73 | slow_hot | extracted core |
+| transconductor CM error, LO running | ≤ 50 mV | 3.414 | 6.326 | slow_hot | extracted core |
+| start-up settling (ramp, and both cores released from zero) | ≤ 20 µs | 8.295 | 12.43 | slow_cold | extracted core |
+| supply power | ≤ 36 mW | 34.5 | 34.5 | tt | extracted core |
+| both switch pairs off, share of the LO cycle (own row) | ≤ 10 % | 0 | 7.829 | slow_cold | extracted core |
 
 The model rows are not measured, because the behavioural model is not built yet: `model_im3_agreement`
 stands in `signoff/pending`, and the stretch ACPR row is printed as not measured. The quad's noise share is an estimate: the static
