@@ -74,7 +74,9 @@ The sign-off simulates 2,294,837 transient time points (bench/cputime.tcl at the
 39% of the 5.9 million counted at the first landing, 1.70 million of them in the 15 trim dies. The
 clean-clone run took 45 minutes of wall time on this 8-core machine, with a `make typ` run beside it for most
 of that time; its ngspice runs add up to 208 minutes of elapsed time, and the core's sign-off took about
-10 minutes more. The maximum step of the carrier runs is 4 ps and that of the IM3 runs 0.4 ns, each chosen
+10 minutes more. A second clean-clone run on 9f9e30c took 37 minutes, its ngspice runs 156 minutes. Spread
+over two cores that work comes to about 80 to 90 minutes, inside CI's 120 minutes on a quiet machine but not
+on one that runs 2.5 times slower; the trim dies are still 74% of the time points. The maximum step of the carrier runs is 4 ps and that of the IM3 runs 0.4 ns, each chosen
 by a recorded comparison (doc/reltol.rst). The 4 ps comparison was made on the schematic of an earlier
 state of this design (the LO buffers of this landing, 12 µm switches, the doublet before its last resize)
 and was not repeated on the extracted core.
