@@ -208,6 +208,14 @@ Bench: a schematic run empties the extracted run's folder
   ``signoff sim ... --schematic`` writes into the same bench folder as the extracted run and empties it
   first, which wiped the headroom device table of an extracted run. The extracted case is run last.
 
+Layout: mismatch of the merged devices
+  The merged extraction wrote each device as one finger with ``m`` copies and no ``mult``. Copies made with
+  ``m`` share one mismatch draw, and the kit scales that draw by ``1/sqrt(w·l·mult)``, so every drawn
+  device carried the mismatch of a single finger. The mismatch dies then read raw offsets of −13 to
+  −26 mV and ``carrier_leakage_held`` missed at 31.9 dB on slow_hot die 3 in a clean-clone run of
+  ec4e234's parent (commit 3831727). The merged netlist now writes ``mult`` beside ``m``; the same die reads
+  a static output offset of −0.24 mV instead of −5.1 mV, and the 15 dies hold at least 50.4 dB.
+
 Still open
   At ff, 1.62 V and 125 C, a crossing outside the locked corners, ota2's PMOS cascodes reach −6.8 mV of
   VDS − VDSAT and the doublet tails 41.8 mV at the ±400 mV instants (doc/crossed_corners.rst). Every row
