@@ -213,7 +213,7 @@ Layout: mismatch of the merged devices
   ``m`` share one mismatch draw, and the kit scales that draw by ``1/sqrt(w·l·mult)``, so every drawn
   device carried the mismatch of a single finger. The mismatch dies then read raw offsets of −13 to
   −26 mV and ``carrier_leakage_held`` missed at 31.9 dB on slow_hot die 3 in a clean-clone run of
-  ec4e234's parent (commit 3831727). The merged netlist now writes ``mult`` beside ``m``; the same die reads
+  commit 3831727. The merged netlist now writes ``mult`` beside ``m``; the same die reads
   a static output offset of −0.24 mV instead of −5.1 mV, and the 15 dies hold at least 50.4 dB.
 
 Still open
