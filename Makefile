@@ -9,8 +9,8 @@ BENCHES := gain im3 noise stability startup dac
 CORNER ?= tt
 DIE ?= 2
 
-.PHONY: all netlist test typ check corners trim headroom reltol timestep cputime model acpr datasheet clean
-all: netlist
+.PHONY: all netlist test typ check corners trim headroom reltol timestep cputime model model-build acpr datasheet clean
+all: netlist model-build
 
 netlist: $(NETLISTS)
 
@@ -56,7 +56,7 @@ timestep: netlist layout
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	tclsh bench/reltol/run.tcl --step doc/reltol.rst
 
-check: netlist layout test
+check: netlist layout model-build test
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 	tclsh bench/cputime.tcl build/signoff/dumtanh
@@ -64,8 +64,25 @@ check: netlist layout test
 cputime:
 	tclsh bench/cputime.tcl build/signoff/dumtanh
 
-model acpr datasheet:
-	@echo "make $@: the behavioural model is not built yet (signoff/pending lists it)"; exit 1
+# the behavioural model in Verilator
+MODEL := build/model/obj/Vmodel_bench
+model-build: $(MODEL)
+
+$(MODEL): model/dumtanh_model.sv model/model_bench.sv
+	@mkdir -p build/model
+	verilator --binary --timing -O2 --top-module model_bench -Mdir build/model/obj $^ > build/model/verilator.log 2>&1 \
+	  || { tail -20 build/model/verilator.log; exit 1; }
+
+# fit the model at a corner and run it
+model: netlist layout model-build
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the model's ACPR at a corner, with its spectrum
+acpr: model
+	tclsh bench/model/acpr.tcl build/signoff/dumtanh.sim.model/spec/model/$(CORNER)
+
+datasheet:
+	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
 # drawn cells from their Magic scripts
 LAYOUTS := mixer_quad doublet
