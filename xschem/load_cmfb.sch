@@ -4,69 +4,95 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=QCM}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=VCMQ}
-C {opin.sym} -400 80 0 0 {name=p3 lab=VCTRL}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=IBN}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBN}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IBN}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {20 uA reference} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=PB}
-C {lab_pin.sym} 320 30 0 0 {name=l6 lab=VSS}
-C {lab_pin.sym} 280 0 0 0 {name=l7 lab=IBN}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {20 uA to PMOS diode} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M2 L=4 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 620 30 0 0 {name=l10 lab=PB}
-C {lab_pin.sym} 580 0 0 0 {name=l11 lab=PB}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-T {PMOS reference, long for accuracy} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=M3 L=4 W=100 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 920 30 0 0 {name=l14 lab=TS}
-C {lab_pin.sym} 880 0 0 0 {name=l15 lab=PB}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
-T {100 uA tail} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M4 L=0.5 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=TS}
-C {lab_pin.sym} 1220 30 0 0 {name=l18 lab=NA}
-C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=QCM}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=TS}
-T {narrow input, sets loop UGF} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M5 L=0.5 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=TS}
-C {lab_pin.sym} 1520 30 0 0 {name=l22 lab=NB}
-C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=VCMQ}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=TS}
-T {reference input, matches M4} 1540 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M6 L=4 W=80 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l25 lab=NA}
-C {lab_pin.sym} 1820 30 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} 1780 0 0 0 {name=l27 lab=NA}
-C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=VSS}
-T {diode, half tail} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M7 L=4 W=80 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 0 {name=l29 lab=NB}
-C {lab_pin.sym} 2120 30 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 2080 0 0 0 {name=l31 lab=NB}
-C {lab_pin.sym} 2120 0 0 0 {name=l32 lab=VSS}
-T {diode, balances M6} 2140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=M8 L=4 W=160 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 220 0 0 {name=l33 lab=VCTRL}
-C {lab_pin.sym} 20 280 0 0 {name=l34 lab=VSS}
-C {lab_pin.sym} -20 250 0 0 {name=l35 lab=NA}
-C {lab_pin.sym} 20 250 0 0 {name=l36 lab=VSS}
-T {x2 into load master} 40 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=M9 L=4 W=220 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 220 0 0 {name=l37 lab=VDD}
-C {lab_pin.sym} 320 280 0 0 {name=l38 lab=VCTRL}
-C {lab_pin.sym} 280 250 0 0 {name=l39 lab=VCTRL}
-C {lab_pin.sym} 320 250 0 0 {name=l40 lab=VDD}
-T {load master, 1/36 of a load} 340 290 0 0 0.2 0.2 {}
+C {ipin.sym} -360 -220 0 0 {name=p1 lab=QCM}
+C {ipin.sym} 320 -220 0 1 {name=p2 lab=VCMQ}
+C {opin.sym} 560 -200 0 0 {name=p3 lab=VCTRL}
+C {ipin.sym} -740 -140 0 0 {name=p4 lab=IBN}
+C {iopin.sym} -800 -480 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -800 80 0 1 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -640 0 0 1 {name=M0 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {20 uA reference} -680 30 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -520 0 0 0 {name=M1 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {20 uA to PMOS diode} -490 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -480 -400 0 1 {name=M2 L=4 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS reference, long for accuracy} -520 -370 0 1 0.2 0.2 {}
+C {lab_pin.sym} -500 -200 0 1 {name=l1 lab=PB}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -40 -400 0 0 {name=M3 L=4 W=100 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {100 uA tail} -10 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 -220 0 0 {name=M4 L=0.5 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {narrow input, sets loop UGF} -210 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -220 0 1 {name=M5 L=0.5 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {reference input, matches M4} 160 -190 0 1 0.2 0.2 {}
+C {lab_wire.sym} -100 -320 0 0 {name=l2 lab=TS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -240 0 0 0 {name=M6 L=4 W=80 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {diode, half tail} -210 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 1 {name=M7 L=4 W=80 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {diode, balances M6} 160 30 0 1 0.2 0.2 {}
+C {lab_pin.sym} -220 -120 0 1 {name=l3 lab=NA}
+C {lab_pin.sym} 180 -120 0 0 {name=l4 lab=NB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 0 0 0 {name=M8 L=4 W=160 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {x2 into load master} 470 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -400 0 0 {name=M9 L=4 W=220 nf=11 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {load master, 1/36 of a load} 470 -370 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 0 0 0 {name=l5 lab=NA}
+N -660 0 -660 30 {lab=VSS}
+N -660 30 -660 80 {lab=VSS}
+N -500 0 -500 30 {lab=VSS}
+N -500 30 -500 80 {lab=VSS}
+N -500 -400 -500 -430 {lab=VDD}
+N -500 -430 -500 -480 {lab=VDD}
+N -620 0 -540 0 {lab=IBN}
+N -620 0 -620 -60 {lab=IBN}
+N -620 -60 -660 -60 {lab=IBN}
+N -660 -60 -660 -30 {lab=IBN}
+N -660 -60 -660 -140 {lab=IBN}
+N -740 -140 -660 -140 {lab=IBN}
+N -460 -400 -460 -340 {lab=PB}
+N -460 -340 -500 -340 {lab=PB}
+N -500 -370 -500 -340 {lab=PB}
+N -500 -340 -500 -200 {lab=PB}
+N -500 -200 -500 -30 {lab=PB}
+N -20 -400 -20 -430 {lab=VDD}
+N -20 -430 -20 -480 {lab=VDD}
+N -460 -400 -60 -400 {lab=PB}
+N -20 -370 -20 -320 {lab=TS}
+N -220 -320 -20 -320 {lab=TS}
+N -20 -320 180 -320 {lab=TS}
+N -220 -220 -220 -250 {lab=TS}
+N -220 -250 -220 -320 {lab=TS}
+N 180 -220 180 -250 {lab=TS}
+N 180 -250 180 -320 {lab=TS}
+N -360 -220 -260 -220 {lab=QCM}
+N 220 -220 320 -220 {lab=VCMQ}
+N -220 0 -220 30 {lab=VSS}
+N -220 30 -220 80 {lab=VSS}
+N 180 0 180 30 {lab=VSS}
+N 180 30 180 80 {lab=VSS}
+N -260 0 -260 -60 {lab=NA}
+N -260 -60 -220 -60 {lab=NA}
+N -220 -190 -220 -120 {lab=NA}
+N -220 -120 -220 -60 {lab=NA}
+N -220 -60 -220 -30 {lab=NA}
+N 220 0 220 -60 {lab=NB}
+N 220 -60 180 -60 {lab=NB}
+N 180 -190 180 -120 {lab=NB}
+N 180 -120 180 -60 {lab=NB}
+N 180 -60 180 -30 {lab=NB}
+N 460 0 460 30 {lab=VSS}
+N 460 30 460 80 {lab=VSS}
+N 460 -400 460 -430 {lab=VDD}
+N 460 -430 460 -480 {lab=VDD}
+N 420 -400 420 -340 {lab=VCTRL}
+N 420 -340 460 -340 {lab=VCTRL}
+N 460 -370 460 -340 {lab=VCTRL}
+N 460 -340 460 -200 {lab=VCTRL}
+N 460 -200 460 -30 {lab=VCTRL}
+N 460 -200 560 -200 {lab=VCTRL}
+N -800 -480 -500 -480 {lab=VDD}
+N -500 -480 -20 -480 {lab=VDD}
+N -20 -480 460 -480 {lab=VDD}
+N -800 80 -660 80 {lab=VSS}
+N -660 80 -500 80 {lab=VSS}
+N -500 80 -220 80 {lab=VSS}
+N -220 80 180 80 {lab=VSS}
+N 180 80 460 80 {lab=VSS}
