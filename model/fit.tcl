@@ -122,6 +122,17 @@ proc fit::biquad {freqs re im fmax} {
     return [dict create f0 [expr {$w0 / (2 * $pi)}] q $q gain $k error $worst delay $delay]
 }
 
+# -3 dB frequency of the biquad with natural frequency f0 and quality factor q
+proc fit::corner {f0 q} {
+    set f0 [number $f0 "natural frequency"]
+    set q [number $q "quality factor"]
+    if {$f0 <= 0 || $q <= 0} {
+        fail "natural frequency and Q must be positive: $f0 $q"
+    }
+    set u [expr {1 - 1 / (2 * $q * $q)}]
+    return [expr {$f0 * sqrt($u + sqrt($u * $u + 1))}]
+}
+
 proc fit::biquad_response {k w0 q w} {
     set dr [expr {1 - ($w / $w0) ** 2}]
     set di [expr {$w / ($q * $w0)}]

@@ -119,6 +119,15 @@ test biquad-5 {garbled, missing and unequal input fails} -body {
     lappend outcomes [catch {fit::biquad $f $r [lreplace $i 0 0 0.5] 30e6}]
 } -result {1 1 1 1 1 1 1}
 
+test corner-1 {a Butterworth corner is its f0; Q 0.6 lies under it, Q 1 above} -body {
+    list [format %.1f [fit::corner 12e6 [expr {sqrt(0.5)}]]] [format %.1f [fit::corner 12e6 0.6]] \
+        [format %.1f [fit::corner 12e6 1.0]]
+} -result {12000000.0 9925001.9 15264235.8}
+
+test corner-2 {a garbled or negative Q fails} -body {
+    list [catch {fit::corner 12e6 -0.7}] [catch {fit::corner 12e6 x}] [catch {fit::corner 0 0.7}]
+} -result {1 1 1}
+
 # Series fit
 
 test series-1 {known complex coefficients come back from 11 levels} -body {

@@ -107,6 +107,7 @@ foreach line [split [string trim [read_text [file join $run filter_ac.dat]]] \n]
 # the biquad up to the specified 12 MHz corner, which holds every input tone of the model
 set biquad [fit::biquad $freqs $re $im 12e6]
 puts [format "f0_mhz = %.4f" [expr {[dict get $biquad f0] / 1e6}]]
+puts [format "corner_mhz = %.4f" [expr {[fit::corner [dict get $biquad f0] [dict get $biquad q]] / 1e6}]]
 puts [format "filter_q = %.4f" [dict get $biquad q]]
 puts [format "filter_dc_gain = %.4f" [dict get $biquad gain]]
 puts [format "filter_fit_err_pct = %.3f" [expr {100 * [dict get $biquad error]}]]
