@@ -4,337 +4,428 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=DP}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=DN}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=T0}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=T1}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=T2}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=T3}
-C {ipin.sym} -400 240 0 0 {name=p7 lab=T4}
-C {ipin.sym} -400 280 0 0 {name=p8 lab=T5}
-C {ipin.sym} -400 360 0 0 {name=p10 lab=IBN}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=VDD}
-C {iopin.sym} -400 440 0 0 {name=p12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M0 L=4 W=64 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBN}
-C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IBN}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {20 uA reference} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 250 0 0 {name=MR1 L=0.25 W=9.6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 220 0 0 {name=l35 lab=DNR}
-C {lab_pin.sym} 920 280 0 0 {name=l36 lab=S1P}
-C {lab_pin.sym} 880 250 0 0 {name=l37 lab=VCMD}
-C {lab_pin.sym} 920 250 0 0 {name=l38 lab=VSS}
-T {1/25 of doublet unit} 940 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 250 0 0 {name=MR2 L=0.25 W=38.4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 220 0 0 {name=l39 lab=DPR}
-C {lab_pin.sym} 1220 280 0 0 {name=l40 lab=S1N}
-C {lab_pin.sym} 1180 250 0 0 {name=l41 lab=FNR}
-C {lab_pin.sym} 1220 250 0 0 {name=l42 lab=VSS}
-T {1/25 of doublet 4x} 1240 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 250 0 0 {name=MR3 L=0.25 W=38.4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 220 0 0 {name=l43 lab=DNR}
-C {lab_pin.sym} 1520 280 0 0 {name=l44 lab=S2P}
-C {lab_pin.sym} 1480 250 0 0 {name=l45 lab=VCMD}
-C {lab_pin.sym} 1520 250 0 0 {name=l46 lab=VSS}
-T {1/25 of doublet 4x} 1540 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 250 0 0 {name=MR4 L=0.25 W=9.6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 220 0 0 {name=l47 lab=DPR}
-C {lab_pin.sym} 1820 280 0 0 {name=l48 lab=S2N}
-C {lab_pin.sym} 1780 250 0 0 {name=l49 lab=FNR}
-C {lab_pin.sym} 1820 250 0 0 {name=l50 lab=VSS}
-T {1/25 of doublet unit} 1840 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 250 0 0 {name=RR1 W=1.41 L=66 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 220 0 0 {name=l51 lab=S1P}
-C {lab_pin.sym} 2100 280 0 0 {name=l52 lab=S1N}
-C {lab_pin.sym} 2080 250 0 0 {name=l53 lab=VSS}
-T {25 x doublet degeneration} 2140 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=RR2 W=1.41 L=66 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 470 0 0 {name=l54 lab=S2P}
-C {lab_pin.sym} 0 530 0 0 {name=l55 lab=S2N}
-C {lab_pin.sym} -20 500 0 0 {name=l56 lab=VSS}
-T {25 x doublet degeneration} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MT1 L=4 W=128.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 470 0 0 {name=l57 lab=S1P}
-C {lab_pin.sym} 320 530 0 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 280 500 0 0 {name=l59 lab=IBN}
-C {lab_pin.sym} 320 500 0 0 {name=l60 lab=VSS}
-T {1/25 of doublet tail} 340 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MT2 L=4 W=128.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 470 0 0 {name=l61 lab=S1N}
-C {lab_pin.sym} 620 530 0 0 {name=l62 lab=VSS}
-C {lab_pin.sym} 580 500 0 0 {name=l63 lab=IBN}
-C {lab_pin.sym} 620 500 0 0 {name=l64 lab=VSS}
-T {1/25 of doublet tail} 640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=MT3 L=4 W=128.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 470 0 0 {name=l65 lab=S2P}
-C {lab_pin.sym} 920 530 0 0 {name=l66 lab=VSS}
-C {lab_pin.sym} 880 500 0 0 {name=l67 lab=IBN}
-C {lab_pin.sym} 920 500 0 0 {name=l68 lab=VSS}
-T {1/25 of doublet tail} 940 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MT4 L=4 W=128.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 0 {name=l69 lab=S2N}
-C {lab_pin.sym} 1220 530 0 0 {name=l70 lab=VSS}
-C {lab_pin.sym} 1180 500 0 0 {name=l71 lab=IBN}
-C {lab_pin.sym} 1220 500 0 0 {name=l72 lab=VSS}
-T {1/25 of doublet tail} 1240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=MP1 L=4 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 470 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 1520 530 0 0 {name=l74 lab=DPR}
-C {lab_pin.sym} 1480 500 0 0 {name=l75 lab=DPR}
-C {lab_pin.sym} 1520 500 0 0 {name=l76 lab=VDD}
-T {low side diode} 1540 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=MP2 L=4 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 470 0 0 {name=l77 lab=VDD}
-C {lab_pin.sym} 1820 530 0 0 {name=l78 lab=DNR}
-C {lab_pin.sym} 1780 500 0 0 {name=l79 lab=DPR}
-C {lab_pin.sym} 1820 500 0 0 {name=l80 lab=VDD}
-T {copies low side} 1840 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 500 0 0 {name=MP3 L=4 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 470 0 0 {name=l81 lab=VDD}
-C {lab_pin.sym} 2120 530 0 0 {name=l82 lab=DNR}
-C {lab_pin.sym} 2080 500 0 0 {name=l83 lab=DNR}
-C {lab_pin.sym} 2120 500 0 0 {name=l84 lab=VDD}
-T {difference current diode} 2140 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=MP4 L=4 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 720 0 0 {name=l85 lab=VDD}
-C {lab_pin.sym} 20 780 0 0 {name=l86 lab=NX}
-C {lab_pin.sym} -20 750 0 0 {name=l87 lab=DNR}
-C {lab_pin.sym} 20 750 0 0 {name=l88 lab=VDD}
-T {1:1 copy to NX} 40 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 750 0 0 {name=MX L=8 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 720 0 0 {name=l89 lab=NX}
-C {lab_pin.sym} 320 780 0 0 {name=l90 lab=VSS}
-C {lab_pin.sym} 280 750 0 0 {name=l91 lab=NX}
-C {lab_pin.sym} 320 750 0 0 {name=l92 lab=VSS}
-T {8 units, sets Iu} 340 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=MU0 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 720 0 0 {name=l93 lab=G0}
-C {lab_pin.sym} 620 780 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 580 750 0 0 {name=l95 lab=NXF}
-C {lab_pin.sym} 620 750 0 0 {name=l96 lab=VSS}
-T {1 unit sinks} 640 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 750 0 0 {name=MSP0 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 720 0 0 {name=l97 lab=DP}
-C {lab_pin.sym} 920 780 0 0 {name=l98 lab=G0}
-C {lab_pin.sym} 880 750 0 0 {name=l99 lab=T0}
-C {lab_pin.sym} 920 750 0 0 {name=l100 lab=VSS}
-T {steer to DP, cascodes sink} 940 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=MSN0 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 720 0 0 {name=l101 lab=DN}
-C {lab_pin.sym} 1220 780 0 0 {name=l102 lab=G0}
-C {lab_pin.sym} 1180 750 0 0 {name=l103 lab=TB0}
-C {lab_pin.sym} 1220 750 0 0 {name=l104 lab=VSS}
-T {steer to DN} 1240 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 750 0 0 {name=MIP0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 720 0 0 {name=l105 lab=VDD}
-C {lab_pin.sym} 1520 780 0 0 {name=l106 lab=TB0}
-C {lab_pin.sym} 1480 750 0 0 {name=l107 lab=T0}
-C {lab_pin.sym} 1520 750 0 0 {name=l108 lab=VDD}
-T {minimum inverter} 1540 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=MIN0 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 720 0 0 {name=l109 lab=TB0}
-C {lab_pin.sym} 1820 780 0 0 {name=l110 lab=VSS}
-C {lab_pin.sym} 1780 750 0 0 {name=l111 lab=T0}
-C {lab_pin.sym} 1820 750 0 0 {name=l112 lab=VSS}
-T {minimum inverter} 1840 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 750 0 0 {name=MU1 L=8 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 720 0 0 {name=l113 lab=G1}
-C {lab_pin.sym} 2120 780 0 0 {name=l114 lab=VSS}
-C {lab_pin.sym} 2080 750 0 0 {name=l115 lab=NXF}
-C {lab_pin.sym} 2120 750 0 0 {name=l116 lab=VSS}
-T {2 unit sinks} 2140 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MSP1 L=0.15 W=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l117 lab=DP}
-C {lab_pin.sym} 20 1030 0 0 {name=l118 lab=G1}
-C {lab_pin.sym} -20 1000 0 0 {name=l119 lab=T1}
-C {lab_pin.sym} 20 1000 0 0 {name=l120 lab=VSS}
-T {steer to DP, cascodes sink} 40 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MSN1 L=0.15 W=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 970 0 0 {name=l121 lab=DN}
-C {lab_pin.sym} 320 1030 0 0 {name=l122 lab=G1}
-C {lab_pin.sym} 280 1000 0 0 {name=l123 lab=TB1}
-C {lab_pin.sym} 320 1000 0 0 {name=l124 lab=VSS}
-T {steer to DN} 340 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MIP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 970 0 0 {name=l125 lab=VDD}
-C {lab_pin.sym} 620 1030 0 0 {name=l126 lab=TB1}
-C {lab_pin.sym} 580 1000 0 0 {name=l127 lab=T1}
-C {lab_pin.sym} 620 1000 0 0 {name=l128 lab=VDD}
-T {minimum inverter} 640 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MIN1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 970 0 0 {name=l129 lab=TB1}
-C {lab_pin.sym} 920 1030 0 0 {name=l130 lab=VSS}
-C {lab_pin.sym} 880 1000 0 0 {name=l131 lab=T1}
-C {lab_pin.sym} 920 1000 0 0 {name=l132 lab=VSS}
-T {minimum inverter} 940 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MU2 L=8 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 0 {name=l133 lab=G2}
-C {lab_pin.sym} 1220 1030 0 0 {name=l134 lab=VSS}
-C {lab_pin.sym} 1180 1000 0 0 {name=l135 lab=NXF}
-C {lab_pin.sym} 1220 1000 0 0 {name=l136 lab=VSS}
-T {4 unit sinks} 1240 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MSP2 L=0.15 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 0 {name=l137 lab=DP}
-C {lab_pin.sym} 1520 1030 0 0 {name=l138 lab=G2}
-C {lab_pin.sym} 1480 1000 0 0 {name=l139 lab=T2}
-C {lab_pin.sym} 1520 1000 0 0 {name=l140 lab=VSS}
-T {steer to DP, cascodes sink} 1540 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MSN2 L=0.15 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 0 {name=l141 lab=DN}
-C {lab_pin.sym} 1820 1030 0 0 {name=l142 lab=G2}
-C {lab_pin.sym} 1780 1000 0 0 {name=l143 lab=TB2}
-C {lab_pin.sym} 1820 1000 0 0 {name=l144 lab=VSS}
-T {steer to DN} 1840 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1000 0 0 {name=MIP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 970 0 0 {name=l145 lab=VDD}
-C {lab_pin.sym} 2120 1030 0 0 {name=l146 lab=TB2}
-C {lab_pin.sym} 2080 1000 0 0 {name=l147 lab=T2}
-C {lab_pin.sym} 2120 1000 0 0 {name=l148 lab=VDD}
-T {minimum inverter} 2140 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=MIN2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1220 0 0 {name=l149 lab=TB2}
-C {lab_pin.sym} 20 1280 0 0 {name=l150 lab=VSS}
-C {lab_pin.sym} -20 1250 0 0 {name=l151 lab=T2}
-C {lab_pin.sym} 20 1250 0 0 {name=l152 lab=VSS}
-T {minimum inverter} 40 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1250 0 0 {name=MU3 L=8 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1220 0 0 {name=l153 lab=G3}
-C {lab_pin.sym} 320 1280 0 0 {name=l154 lab=VSS}
-C {lab_pin.sym} 280 1250 0 0 {name=l155 lab=NXF}
-C {lab_pin.sym} 320 1250 0 0 {name=l156 lab=VSS}
-T {8 unit sinks} 340 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=MSP3 L=0.15 W=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1220 0 0 {name=l157 lab=DP}
-C {lab_pin.sym} 620 1280 0 0 {name=l158 lab=G3}
-C {lab_pin.sym} 580 1250 0 0 {name=l159 lab=T3}
-C {lab_pin.sym} 620 1250 0 0 {name=l160 lab=VSS}
-T {steer to DP, cascodes sink} 640 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1250 0 0 {name=MSN3 L=0.15 W=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1220 0 0 {name=l161 lab=DN}
-C {lab_pin.sym} 920 1280 0 0 {name=l162 lab=G3}
-C {lab_pin.sym} 880 1250 0 0 {name=l163 lab=TB3}
-C {lab_pin.sym} 920 1250 0 0 {name=l164 lab=VSS}
-T {steer to DN} 940 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1250 0 0 {name=MIP3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1220 0 0 {name=l165 lab=VDD}
-C {lab_pin.sym} 1220 1280 0 0 {name=l166 lab=TB3}
-C {lab_pin.sym} 1180 1250 0 0 {name=l167 lab=T3}
-C {lab_pin.sym} 1220 1250 0 0 {name=l168 lab=VDD}
-T {minimum inverter} 1240 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1250 0 0 {name=MIN3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1220 0 0 {name=l169 lab=TB3}
-C {lab_pin.sym} 1520 1280 0 0 {name=l170 lab=VSS}
-C {lab_pin.sym} 1480 1250 0 0 {name=l171 lab=T3}
-C {lab_pin.sym} 1520 1250 0 0 {name=l172 lab=VSS}
-T {minimum inverter} 1540 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1250 0 0 {name=MU4 L=8 W=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1220 0 0 {name=l173 lab=G4}
-C {lab_pin.sym} 1820 1280 0 0 {name=l174 lab=VSS}
-C {lab_pin.sym} 1780 1250 0 0 {name=l175 lab=NXF}
-C {lab_pin.sym} 1820 1250 0 0 {name=l176 lab=VSS}
-T {16 unit sinks} 1840 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1250 0 0 {name=MSP4 L=0.15 W=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1220 0 0 {name=l177 lab=DP}
-C {lab_pin.sym} 2120 1280 0 0 {name=l178 lab=G4}
-C {lab_pin.sym} 2080 1250 0 0 {name=l179 lab=T4}
-C {lab_pin.sym} 2120 1250 0 0 {name=l180 lab=VSS}
-T {steer to DP, cascodes sink} 2140 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MSN4 L=0.15 W=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 0 {name=l181 lab=DN}
-C {lab_pin.sym} 20 1530 0 0 {name=l182 lab=G4}
-C {lab_pin.sym} -20 1500 0 0 {name=l183 lab=TB4}
-C {lab_pin.sym} 20 1500 0 0 {name=l184 lab=VSS}
-T {steer to DN} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MIP4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1470 0 0 {name=l185 lab=VDD}
-C {lab_pin.sym} 320 1530 0 0 {name=l186 lab=TB4}
-C {lab_pin.sym} 280 1500 0 0 {name=l187 lab=T4}
-C {lab_pin.sym} 320 1500 0 0 {name=l188 lab=VDD}
-T {minimum inverter} 340 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MIN4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1470 0 0 {name=l189 lab=TB4}
-C {lab_pin.sym} 620 1530 0 0 {name=l190 lab=VSS}
-C {lab_pin.sym} 580 1500 0 0 {name=l191 lab=T4}
-C {lab_pin.sym} 620 1500 0 0 {name=l192 lab=VSS}
-T {minimum inverter} 640 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MU5 L=8 W=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1470 0 0 {name=l193 lab=G5}
-C {lab_pin.sym} 920 1530 0 0 {name=l194 lab=VSS}
-C {lab_pin.sym} 880 1500 0 0 {name=l195 lab=NXF}
-C {lab_pin.sym} 920 1500 0 0 {name=l196 lab=VSS}
-T {32 unit sinks} 940 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=MSP5 L=0.15 W=0.5 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l197 lab=DP}
-C {lab_pin.sym} 1220 1530 0 0 {name=l198 lab=G5}
-C {lab_pin.sym} 1180 1500 0 0 {name=l199 lab=T5}
-C {lab_pin.sym} 1220 1500 0 0 {name=l200 lab=VSS}
-T {steer to DP, cascodes sink} 1240 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=MSN5 L=0.15 W=0.5 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1470 0 0 {name=l201 lab=DN}
-C {lab_pin.sym} 1520 1530 0 0 {name=l202 lab=G5}
-C {lab_pin.sym} 1480 1500 0 0 {name=l203 lab=TB5}
-C {lab_pin.sym} 1520 1500 0 0 {name=l204 lab=VSS}
-T {steer to DN} 1540 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1500 0 0 {name=MIP5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1470 0 0 {name=l205 lab=VDD}
-C {lab_pin.sym} 1820 1530 0 0 {name=l206 lab=TB5}
-C {lab_pin.sym} 1780 1500 0 0 {name=l207 lab=T5}
-C {lab_pin.sym} 1820 1500 0 0 {name=l208 lab=VDD}
-T {minimum inverter} 1840 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1500 0 0 {name=MIN5 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1470 0 0 {name=l209 lab=TB5}
-C {lab_pin.sym} 2120 1530 0 0 {name=l210 lab=VSS}
-C {lab_pin.sym} 2080 1500 0 0 {name=l211 lab=T5}
-C {lab_pin.sym} 2120 1500 0 0 {name=l212 lab=VSS}
-T {minimum inverter} 2140 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1750 0 0 {name=RF W=0.35 L=230 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1720 0 0 {name=l213 lab=NX}
-C {lab_pin.sym} 0 1780 0 0 {name=l214 lab=NXF}
-C {lab_pin.sym} -20 1750 0 0 {name=l215 lab=VSS}
-T {gate filter, pole near 170 kHz} 40 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1750 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {lab_pin.sym} 300 1720 0 0 {name=l216 lab=NXF}
-C {lab_pin.sym} 300 1780 0 0 {name=l217 lab=VSS}
-T {gate filter, 3.6 pF} 340 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MA L=4 W=64 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1970 0 0 {name=l401 lab=PDA}
-C {lab_pin.sym} -20 2000 0 0 {name=l402 lab=IBN}
-C {lab_pin.sym} 20 2030 0 0 {name=l403 lab=VSS}
-C {lab_pin.sym} 20 2000 0 0 {name=l404 lab=VSS}
-T {20 uA to the drive mirror} 40 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2000 0 0 {name=MPA L=4 W=40 nf=8 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 2030 0 0 {name=l405 lab=PDA}
-C {lab_pin.sym} 380 2000 0 0 {name=l406 lab=PDA}
-C {lab_pin.sym} 420 1970 0 0 {name=l407 lab=VDD}
-C {lab_pin.sym} 420 2000 0 0 {name=l408 lab=VDD}
-T {drive mirror diode} 440 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2000 0 0 {name=MPB L=4 W=50 nf=10 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 2030 0 0 {name=l409 lab=VCMD}
-C {lab_pin.sym} 780 2000 0 0 {name=l410 lab=PDA}
-C {lab_pin.sym} 820 1970 0 0 {name=l411 lab=VDD}
-C {lab_pin.sym} 820 2000 0 0 {name=l412 lab=VDD}
-T {25 uA into VCMD} 840 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2000 0 0 {name=RCD W=0.69 L=38.1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 1970 0 0 {name=l413 lab=VCMD}
-C {lab_pin.sym} 1200 2030 0 0 {name=l414 lab=VXD}
-C {lab_pin.sym} 1180 2000 0 0 {name=l415 lab=VSS}
-T {copy of the VCMF generator} 1240 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2000 0 0 {name=MVD L=0.25 W=5.3 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 1970 0 0 {name=l416 lab=VXD}
-C {lab_pin.sym} 1580 2000 0 0 {name=l417 lab=VXD}
-C {lab_pin.sym} 1620 2030 0 0 {name=l418 lab=VSS}
-C {lab_pin.sym} 1620 2000 0 0 {name=l419 lab=VSS}
-T {input device density, 20 uA} 1640 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 2000 0 0 {name=RDD W=0.69 L=41.25 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1970 0 0 {name=l420 lab=VCMD}
-C {lab_pin.sym} 2000 2030 0 0 {name=l421 lab=FNR}
-C {lab_pin.sym} 1980 2000 0 0 {name=l422 lab=VSS}
-T {replica drive, 5 uA x R} 2040 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MDD L=4 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 0 {name=l423 lab=FNR}
-C {lab_pin.sym} -20 2200 0 0 {name=l424 lab=IBN}
-C {lab_pin.sym} 20 2230 0 0 {name=l425 lab=VSS}
-C {lab_pin.sym} 20 2200 0 0 {name=l426 lab=VSS}
-T {5 uA sink} 40 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 620 0 1 {name=M0 L=4 W=64 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {20 uA reference} 100 660 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 620 0 0 {name=MA L=4 W=64 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {20 uA to the drive mirror} 360 660 0 0 0.2 0.2 {}
+C {ipin.sym} 40 540 0 0 {name=p10 lab=IBN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 80 0 1 {name=MPA L=4 W=40 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+T {drive mirror diode} 330 140 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 80 0 0 {name=MPB L=4 W=50 nf=10 model=pfet_01v8_lvt spiceprefix=X}
+T {25 uA into VCMD} 580 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 340 300 0 0 {name=l1 lab=PDA}
+C {sky130_fd_pr/res_high_po.sym} 560 320 0 0 {name=RCD W=0.69 L=38.1 model=res_high_po spiceprefix=X mult=1}
+T {copy of the VCMF generator} 580 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 500 0 0 {name=MVD L=0.25 W=5.3 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+T {input device density, 20 uA} 580 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 320 0 0 {name=RDD W=0.69 L=41.25 model=res_high_po spiceprefix=X mult=1}
+T {replica drive, 5 uA x R} 820 365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 500 0 0 {name=MDD L=4 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {5 uA sink} 820 545 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 320 0 0 {name=l2 lab=VSS}
+C {lab_pin.sym} 780 320 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 560 400 0 0 {name=l4 lab=VXD}
+C {lab_pin.sym} 800 410 0 0 {name=l5 lab=FNR}
+C {lab_pin.sym} 760 500 0 0 {name=l6 lab=IBN}
+C {lab_wire.sym} 680 260 0 0 {name=l7 lab=VCMD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 340 0 0 {name=MR1 L=0.25 W=9.6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {1/25 of doublet unit} 1140 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 620 0 0 {name=MT1 L=4 W=128.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1/25 of doublet tail} 1140 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1080 620 0 0 {name=l8 lab=IBN}
+C {lab_pin.sym} 1240 340 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 1120 560 0 0 {name=l10 lab=S1P}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 340 0 0 {name=MR2 L=0.25 W=38.4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {1/25 of doublet 4x} 1440 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 620 0 0 {name=MT2 L=4 W=128.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1/25 of doublet tail} 1440 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 620 0 0 {name=l11 lab=IBN}
+C {lab_pin.sym} 1540 340 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 1380 340 0 0 {name=l13 lab=FNR}
+C {lab_pin.sym} 1420 560 0 0 {name=l14 lab=S1N}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 340 0 0 {name=MR4 L=0.25 W=9.6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {1/25 of doublet unit} 1740 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 620 0 0 {name=MT4 L=4 W=128.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1/25 of doublet tail} 1740 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1680 620 0 0 {name=l15 lab=IBN}
+C {lab_pin.sym} 1840 340 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 1680 340 0 0 {name=l17 lab=FNR}
+C {lab_pin.sym} 1720 560 0 0 {name=l18 lab=S2N}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 340 0 0 {name=MR3 L=0.25 W=38.4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {1/25 of doublet 4x} 2040 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 620 0 0 {name=MT3 L=4 W=128.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1/25 of doublet tail} 2040 660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 620 0 0 {name=l19 lab=IBN}
+C {lab_pin.sym} 2140 340 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 1980 340 0 0 {name=l21 lab=VCMD}
+C {lab_pin.sym} 2020 560 0 0 {name=l22 lab=S2P}
+C {sky130_fd_pr/res_high_po.sym} 1270 460 0 0 {name=RR1 W=1.41 L=66 model=res_high_po spiceprefix=X mult=1}
+T {25 x doublet degeneration} 1200 525 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1250 460 0 0 {name=l23 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1870 460 0 1 {name=RR2 W=1.41 L=66 model=res_high_po spiceprefix=X mult=1}
+T {25 x doublet degeneration} 1800 525 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1890 460 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 80 0 1 {name=MP1 L=4 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {low side diode} 1510 150 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 80 0 0 {name=MP2 L=4 W=40 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {copies low side} 1800 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 80 0 1 {name=MP3 L=4 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {difference current diode} 2070 150 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 80 0 0 {name=MP4 L=4 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {1:1 copy to NX} 2320 150 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1270 200 0 0 {name=l25 lab=DNR}
+C {lab_wire.sym} 1640 240 0 0 {name=l26 lab=DPR}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 620 0 0 {name=MX L=8 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+T {8 units, sets Iu} 2320 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 420 0 0 {name=RF W=0.35 L=230 model=res_high_po spiceprefix=X mult=1}
+T {gate filter, pole near 170 kHz} 2520 465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 560 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+T {gate filter, 3.6 pF} 2520 610 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2400 360 0 0 {name=l27 lab=NX}
+C {lab_pin.sym} 2500 490 0 0 {name=l28 lab=NXF}
+C {lab_pin.sym} 2480 420 0 0 {name=l29 lab=VSS}
+C {iopin.sym} 0 0 0 1 {name=p11 lab=VDD}
+C {iopin.sym} -60 760 0 1 {name=p12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 1 {name=MSN0 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {steer to DN} 170 1240 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 1180 0 1 {name=MIP0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 350 1120 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 380 1300 0 1 {name=MIN0 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 350 1340 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 1200 0 0 {name=MSP0 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {steer to DP, cascodes sink} 610 1105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1480 0 0 {name=MU0 L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {1 unit sinks} 200 1520 0 0 0.2 0.2 {}
+C {lab_wire.sym} 310 1240 0 0 {name=l30 lab=TB0}
+C {ipin.sym} 480 1260 0 0 {name=p3 lab=T0}
+C {lab_wire.sym} 520 1390 0 0 {name=l31 lab=G0}
+C {lab_pin.sym} 140 1480 0 0 {name=l32 lab=NXF}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1200 0 1 {name=MSN1 L=0.15 W=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {steer to DN} 870 1240 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 1180 0 1 {name=MIP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 1050 1120 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1300 0 1 {name=MIN1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 1050 1340 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1200 0 0 {name=MSP1 L=0.15 W=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {steer to DP, cascodes sink} 1310 1105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 1480 0 0 {name=MU1 L=8 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {2 unit sinks} 900 1520 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1010 1240 0 0 {name=l33 lab=TB1}
+C {ipin.sym} 1180 1260 0 0 {name=p4 lab=T1}
+C {lab_wire.sym} 1220 1390 0 0 {name=l34 lab=G1}
+C {lab_pin.sym} 840 1480 0 0 {name=l35 lab=NXF}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 1 {name=MSN2 L=0.15 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {steer to DN} 1570 1240 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 1180 0 1 {name=MIP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 1750 1120 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1300 0 1 {name=MIN2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 1750 1340 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 1200 0 0 {name=MSP2 L=0.15 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {steer to DP, cascodes sink} 2010 1105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1480 0 0 {name=MU2 L=8 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {4 unit sinks} 1600 1520 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1710 1240 0 0 {name=l36 lab=TB2}
+C {ipin.sym} 1880 1260 0 0 {name=p5 lab=T2}
+C {lab_wire.sym} 1920 1390 0 0 {name=l37 lab=G2}
+C {lab_pin.sym} 1540 1480 0 0 {name=l38 lab=NXF}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1200 0 1 {name=MSN3 L=0.15 W=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+T {steer to DN} 2270 1240 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2480 1180 0 1 {name=MIP3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 2450 1120 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 1300 0 1 {name=MIN3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 2450 1340 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2680 1200 0 0 {name=MSP3 L=0.15 W=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+T {steer to DP, cascodes sink} 2710 1105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 1480 0 0 {name=MU3 L=8 W=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+T {8 unit sinks} 2300 1520 0 0 0.2 0.2 {}
+C {lab_wire.sym} 2410 1240 0 0 {name=l39 lab=TB3}
+C {ipin.sym} 2580 1260 0 0 {name=p6 lab=T3}
+C {lab_wire.sym} 2620 1390 0 0 {name=l40 lab=G3}
+C {lab_pin.sym} 2240 1480 0 0 {name=l41 lab=NXF}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 1 {name=MSN4 L=0.15 W=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+T {steer to DN} 2970 1240 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3180 1180 0 1 {name=MIP4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 3150 1120 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 1300 0 1 {name=MIN4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 3150 1340 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3380 1200 0 0 {name=MSP4 L=0.15 W=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+T {steer to DP, cascodes sink} 3410 1105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 1480 0 0 {name=MU4 L=8 W=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+T {16 unit sinks} 3000 1520 0 0 0.2 0.2 {}
+C {lab_wire.sym} 3110 1240 0 0 {name=l42 lab=TB4}
+C {ipin.sym} 3280 1260 0 0 {name=p7 lab=T4}
+C {lab_wire.sym} 3320 1390 0 0 {name=l43 lab=G4}
+C {lab_pin.sym} 2940 1480 0 0 {name=l44 lab=NXF}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 1200 0 1 {name=MSN5 L=0.15 W=0.5 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+T {steer to DN} 3670 1240 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3880 1180 0 1 {name=MIP5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum inverter} 3850 1120 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 1300 0 1 {name=MIN5 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum inverter} 3850 1340 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 1200 0 0 {name=MSP5 L=0.15 W=0.5 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+T {steer to DP, cascodes sink} 4110 1105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3660 1480 0 0 {name=MU5 L=8 W=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+T {32 unit sinks} 3700 1520 0 0 0.2 0.2 {}
+C {lab_wire.sym} 3810 1240 0 0 {name=l45 lab=TB5}
+C {ipin.sym} 3980 1260 0 0 {name=p8 lab=T5}
+C {lab_wire.sym} 4020 1390 0 0 {name=l46 lab=G5}
+C {lab_pin.sym} 3640 1480 0 0 {name=l47 lab=NXF}
+C {iopin.sym} 4370 950 0 0 {name=p1 lab=DP}
+C {iopin.sym} 4370 990 0 0 {name=p2 lab=DN}
+N 120 620 120 650 {lab=VSS}
+N 120 650 120 760 {lab=VSS}
+N 340 620 340 650 {lab=VSS}
+N 340 650 340 760 {lab=VSS}
+N 160 620 300 620 {lab=IBN}
+N 180 620 180 540 {lab=IBN}
+N 180 540 120 540 {lab=IBN}
+N 120 540 120 590 {lab=IBN}
+N 40 540 120 540 {lab=IBN}
+N 340 80 340 50 {lab=VDD}
+N 340 50 340 0 {lab=VDD}
+N 560 80 560 50 {lab=VDD}
+N 560 50 560 0 {lab=VDD}
+N 380 80 520 80 {lab=PDA}
+N 400 80 400 150 {lab=PDA}
+N 400 150 340 150 {lab=PDA}
+N 340 110 340 300 {lab=PDA}
+N 340 300 340 590 {lab=PDA}
+N 560 110 560 290 {lab=VCMD}
+N 560 260 680 260 {lab=VCMD}
+N 680 260 800 260 {lab=VCMD}
+N 800 260 800 290 {lab=VCMD}
+N 800 260 1040 260 {lab=VCMD}
+N 1040 260 1040 340 {lab=VCMD}
+N 1040 340 1080 340 {lab=VCMD}
+N 560 350 560 400 {lab=VXD}
+N 560 400 560 470 {lab=VXD}
+N 520 500 500 500 {lab=VXD}
+N 500 500 500 420 {lab=VXD}
+N 500 420 560 420 {lab=VXD}
+N 560 500 560 530 {lab=VSS}
+N 560 530 560 760 {lab=VSS}
+N 800 350 800 410 {lab=FNR}
+N 800 410 800 470 {lab=FNR}
+N 800 500 800 530 {lab=VSS}
+N 800 530 800 760 {lab=VSS}
+N 1120 370 1120 560 {lab=S1P}
+N 1120 560 1120 590 {lab=S1P}
+N 1120 620 1120 650 {lab=VSS}
+N 1120 650 1120 760 {lab=VSS}
+N 1120 340 1240 340 {lab=VSS}
+N 1120 310 1120 200 {lab=DNR}
+N 1420 370 1420 560 {lab=S1N}
+N 1420 560 1420 590 {lab=S1N}
+N 1420 620 1420 650 {lab=VSS}
+N 1420 650 1420 760 {lab=VSS}
+N 1420 340 1540 340 {lab=VSS}
+N 1420 310 1420 240 {lab=DPR}
+N 1720 370 1720 560 {lab=S2N}
+N 1720 560 1720 590 {lab=S2N}
+N 1720 620 1720 650 {lab=VSS}
+N 1720 650 1720 760 {lab=VSS}
+N 1720 340 1840 340 {lab=VSS}
+N 1720 310 1720 240 {lab=DPR}
+N 2020 370 2020 560 {lab=S2P}
+N 2020 560 2020 590 {lab=S2P}
+N 2020 620 2020 650 {lab=VSS}
+N 2020 650 2020 760 {lab=VSS}
+N 2020 340 2140 340 {lab=VSS}
+N 2020 310 2020 200 {lab=DNR}
+N 1120 200 1270 200 {lab=DNR}
+N 1270 200 2080 200 {lab=DNR}
+N 1420 240 1640 240 {lab=DPR}
+N 1640 240 1720 240 {lab=DPR}
+N 1270 430 1120 430 {lab=S1P}
+N 1270 490 1270 510 {lab=S1N}
+N 1270 510 1420 510 {lab=S1N}
+N 1870 430 2020 430 {lab=S2P}
+N 1870 490 1870 510 {lab=S2N}
+N 1870 510 1720 510 {lab=S2N}
+N 1520 80 1520 50 {lab=VDD}
+N 1520 50 1520 0 {lab=VDD}
+N 1780 80 1780 50 {lab=VDD}
+N 1780 50 1780 0 {lab=VDD}
+N 2080 80 2080 50 {lab=VDD}
+N 2080 50 2080 0 {lab=VDD}
+N 2300 80 2300 50 {lab=VDD}
+N 2300 50 2300 0 {lab=VDD}
+N 1560 80 1740 80 {lab=DPR}
+N 1580 80 1580 150 {lab=DPR}
+N 1580 150 1520 150 {lab=DPR}
+N 1520 110 1520 240 {lab=DPR}
+N 1780 110 1780 200 {lab=DNR}
+N 2120 80 2260 80 {lab=DNR}
+N 2140 80 2140 150 {lab=DNR}
+N 2140 150 2080 150 {lab=DNR}
+N 2080 110 2080 200 {lab=DNR}
+N 2300 620 2300 650 {lab=VSS}
+N 2300 650 2300 760 {lab=VSS}
+N 2300 110 2300 590 {lab=NX}
+N 2260 620 2240 620 {lab=NX}
+N 2240 620 2240 540 {lab=NX}
+N 2240 540 2300 540 {lab=NX}
+N 2300 360 2400 360 {lab=NX}
+N 2400 360 2500 360 {lab=NX}
+N 2500 360 2500 390 {lab=NX}
+N 2500 450 2500 490 {lab=NXF}
+N 2500 490 2500 530 {lab=NXF}
+N 2500 590 2500 760 {lab=VSS}
+N 0 0 2800 0 {lab=VDD}
+N -60 760 2500 760 {lab=VSS}
+N 360 1210 360 1270 {lab=TB0}
+N 360 1240 310 1240 {lab=TB0}
+N 310 1240 260 1240 {lab=TB0}
+N 260 1240 260 1200 {lab=TB0}
+N 260 1200 220 1200 {lab=TB0}
+N 400 1180 400 1300 {lab=T0}
+N 400 1200 560 1200 {lab=T0}
+N 500 1200 500 1260 {lab=T0}
+N 500 1260 480 1260 {lab=T0}
+N 360 1180 360 1150 {lab=VDD}
+N 360 1150 360 900 {lab=VDD}
+N 360 1300 360 1330 {lab=VSS}
+N 360 1330 360 1600 {lab=VSS}
+N 180 1170 180 990 {lab=DN}
+N 600 1170 600 950 {lab=DP}
+N 180 1230 180 1450 {lab=G0}
+N 600 1230 600 1390 {lab=G0}
+N 600 1390 520 1390 {lab=G0}
+N 520 1390 180 1390 {lab=G0}
+N 180 1480 180 1510 {lab=VSS}
+N 180 1510 180 1600 {lab=VSS}
+N 180 1200 70 1200 {lab=VSS}
+N 70 1200 70 1600 {lab=VSS}
+N 600 1200 720 1200 {lab=VSS}
+N 720 1200 720 1600 {lab=VSS}
+N 1060 1210 1060 1270 {lab=TB1}
+N 1060 1240 1010 1240 {lab=TB1}
+N 1010 1240 960 1240 {lab=TB1}
+N 960 1240 960 1200 {lab=TB1}
+N 960 1200 920 1200 {lab=TB1}
+N 1100 1180 1100 1300 {lab=T1}
+N 1100 1200 1260 1200 {lab=T1}
+N 1200 1200 1200 1260 {lab=T1}
+N 1200 1260 1180 1260 {lab=T1}
+N 1060 1180 1060 1150 {lab=VDD}
+N 1060 1150 1060 900 {lab=VDD}
+N 1060 1300 1060 1330 {lab=VSS}
+N 1060 1330 1060 1600 {lab=VSS}
+N 880 1170 880 990 {lab=DN}
+N 1300 1170 1300 950 {lab=DP}
+N 880 1230 880 1450 {lab=G1}
+N 1300 1230 1300 1390 {lab=G1}
+N 1300 1390 1220 1390 {lab=G1}
+N 1220 1390 880 1390 {lab=G1}
+N 880 1480 880 1510 {lab=VSS}
+N 880 1510 880 1600 {lab=VSS}
+N 880 1200 770 1200 {lab=VSS}
+N 770 1200 770 1600 {lab=VSS}
+N 1300 1200 1420 1200 {lab=VSS}
+N 1420 1200 1420 1600 {lab=VSS}
+N 1760 1210 1760 1270 {lab=TB2}
+N 1760 1240 1710 1240 {lab=TB2}
+N 1710 1240 1660 1240 {lab=TB2}
+N 1660 1240 1660 1200 {lab=TB2}
+N 1660 1200 1620 1200 {lab=TB2}
+N 1800 1180 1800 1300 {lab=T2}
+N 1800 1200 1960 1200 {lab=T2}
+N 1900 1200 1900 1260 {lab=T2}
+N 1900 1260 1880 1260 {lab=T2}
+N 1760 1180 1760 1150 {lab=VDD}
+N 1760 1150 1760 900 {lab=VDD}
+N 1760 1300 1760 1330 {lab=VSS}
+N 1760 1330 1760 1600 {lab=VSS}
+N 1580 1170 1580 990 {lab=DN}
+N 2000 1170 2000 950 {lab=DP}
+N 1580 1230 1580 1450 {lab=G2}
+N 2000 1230 2000 1390 {lab=G2}
+N 2000 1390 1920 1390 {lab=G2}
+N 1920 1390 1580 1390 {lab=G2}
+N 1580 1480 1580 1510 {lab=VSS}
+N 1580 1510 1580 1600 {lab=VSS}
+N 1580 1200 1470 1200 {lab=VSS}
+N 1470 1200 1470 1600 {lab=VSS}
+N 2000 1200 2120 1200 {lab=VSS}
+N 2120 1200 2120 1600 {lab=VSS}
+N 2460 1210 2460 1270 {lab=TB3}
+N 2460 1240 2410 1240 {lab=TB3}
+N 2410 1240 2360 1240 {lab=TB3}
+N 2360 1240 2360 1200 {lab=TB3}
+N 2360 1200 2320 1200 {lab=TB3}
+N 2500 1180 2500 1300 {lab=T3}
+N 2500 1200 2660 1200 {lab=T3}
+N 2600 1200 2600 1260 {lab=T3}
+N 2600 1260 2580 1260 {lab=T3}
+N 2460 1180 2460 1150 {lab=VDD}
+N 2460 1150 2460 900 {lab=VDD}
+N 2460 1300 2460 1330 {lab=VSS}
+N 2460 1330 2460 1600 {lab=VSS}
+N 2280 1170 2280 990 {lab=DN}
+N 2700 1170 2700 950 {lab=DP}
+N 2280 1230 2280 1450 {lab=G3}
+N 2700 1230 2700 1390 {lab=G3}
+N 2700 1390 2620 1390 {lab=G3}
+N 2620 1390 2280 1390 {lab=G3}
+N 2280 1480 2280 1510 {lab=VSS}
+N 2280 1510 2280 1600 {lab=VSS}
+N 2280 1200 2170 1200 {lab=VSS}
+N 2170 1200 2170 1600 {lab=VSS}
+N 2700 1200 2820 1200 {lab=VSS}
+N 2820 1200 2820 1600 {lab=VSS}
+N 3160 1210 3160 1270 {lab=TB4}
+N 3160 1240 3110 1240 {lab=TB4}
+N 3110 1240 3060 1240 {lab=TB4}
+N 3060 1240 3060 1200 {lab=TB4}
+N 3060 1200 3020 1200 {lab=TB4}
+N 3200 1180 3200 1300 {lab=T4}
+N 3200 1200 3360 1200 {lab=T4}
+N 3300 1200 3300 1260 {lab=T4}
+N 3300 1260 3280 1260 {lab=T4}
+N 3160 1180 3160 1150 {lab=VDD}
+N 3160 1150 3160 900 {lab=VDD}
+N 3160 1300 3160 1330 {lab=VSS}
+N 3160 1330 3160 1600 {lab=VSS}
+N 2980 1170 2980 990 {lab=DN}
+N 3400 1170 3400 950 {lab=DP}
+N 2980 1230 2980 1450 {lab=G4}
+N 3400 1230 3400 1390 {lab=G4}
+N 3400 1390 3320 1390 {lab=G4}
+N 3320 1390 2980 1390 {lab=G4}
+N 2980 1480 2980 1510 {lab=VSS}
+N 2980 1510 2980 1600 {lab=VSS}
+N 2980 1200 2870 1200 {lab=VSS}
+N 2870 1200 2870 1600 {lab=VSS}
+N 3400 1200 3520 1200 {lab=VSS}
+N 3520 1200 3520 1600 {lab=VSS}
+N 3860 1210 3860 1270 {lab=TB5}
+N 3860 1240 3810 1240 {lab=TB5}
+N 3810 1240 3760 1240 {lab=TB5}
+N 3760 1240 3760 1200 {lab=TB5}
+N 3760 1200 3720 1200 {lab=TB5}
+N 3900 1180 3900 1300 {lab=T5}
+N 3900 1200 4060 1200 {lab=T5}
+N 4000 1200 4000 1260 {lab=T5}
+N 4000 1260 3980 1260 {lab=T5}
+N 3860 1180 3860 1150 {lab=VDD}
+N 3860 1150 3860 900 {lab=VDD}
+N 3860 1300 3860 1330 {lab=VSS}
+N 3860 1330 3860 1600 {lab=VSS}
+N 3680 1170 3680 990 {lab=DN}
+N 4100 1170 4100 950 {lab=DP}
+N 3680 1230 3680 1450 {lab=G5}
+N 4100 1230 4100 1390 {lab=G5}
+N 4100 1390 4020 1390 {lab=G5}
+N 4020 1390 3680 1390 {lab=G5}
+N 3680 1480 3680 1510 {lab=VSS}
+N 3680 1510 3680 1600 {lab=VSS}
+N 3680 1200 3570 1200 {lab=VSS}
+N 3570 1200 3570 1600 {lab=VSS}
+N 4100 1200 4220 1200 {lab=VSS}
+N 4220 1200 4220 1600 {lab=VSS}
+N 360 900 3860 900 {lab=VDD}
+N 2800 0 2800 900 {lab=VDD}
+N 180 990 4370 990 {lab=DN}
+N 600 950 4370 950 {lab=DP}
+N -60 760 -60 1600 {lab=VSS}
+N -60 1600 4220 1600 {lab=VSS}
