@@ -203,6 +203,9 @@ foreach m $offsets a $amplitudes {
 set im3_model [fit::im3_dbc $products]
 puts [format "im3_model_dbc = %.3f" $im3_model]
 puts [format "im3_error_db = %.3f" [expr {abs($im3_model - $im3_spice)}]]
+# the filter's IM3 at 4 to 6 MHz under the model's, whose sweep holds the doublet, the quad and
+# the filter at DC: the DC sweep cannot see the filter's distortion at the tones
+puts [format "filter_im3_margin_db = %.3f" [expr {$im3_model - $im3_filter}]]
 
 # seeded 16-QAM multisine, 64 tones over +-5 MHz, 283 mV peak (3 dB under 400 mV)
 set spacing [expr {10e6 / 64}]
