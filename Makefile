@@ -9,7 +9,7 @@ BENCHES := gain im3 noise stability startup dac
 CORNER ?= tt
 DIE ?= 2
 
-.PHONY: all netlist test typ check corners trim headroom reltol timestep cputime model model-build acpr datasheet clean
+.PHONY: all netlist test typ check corners trim headroom reltol timestep cputime model model-build acpr datasheet datasheet-run clean
 all: netlist model-build
 
 netlist: $(NETLISTS)
@@ -81,8 +81,13 @@ model: netlist layout model-build
 acpr: model
 	tclsh bench/model/acpr.tcl build/signoff/dumtanh.sim.model/spec/model/$(CORNER)
 
-datasheet:
-	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
+# the datasheet of a whole signoff run, with its plots
+RUN ?= build/signoff/dumtanh
+datasheet: datasheet-run netlist layout model-build
+	tclsh doc/gen/datasheet.tcl $(RUN)
+
+datasheet-run:
+	@test -d $(RUN) || { echo "make datasheet: no signoff run in $(RUN) (make check, or signoff run $(CONFIG))"; exit 1; }
 
 # drawn cells from their Magic scripts
 LAYOUTS := mixer_quad doublet

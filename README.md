@@ -142,8 +142,10 @@ DIE=n` (n mismatch dies; 0 gives one die without mismatch), `make headroom`, `ma
 timestep` run the longer sweeps and comparisons; the headroom bench feeds no row, so `signoff run` leaves
 it out and its target runs it. The crossings of the specification's ranges that the locked corners do not
 visit are run by hand with `signoff sim bench/crossed/crossed.toml BENCH --corner
-ff_low_hot,ff_hot_rc_high,ss_cold_rc_low` (doc/crossed_corners.rst). `make model`, `make acpr` and `make
-datasheet` belong to the behavioural model, which is not built yet, and stop with a message.
+ff_low_hot,ff_hot_rc_high,ss_cold_rc_low` (doc/crossed_corners.rst). `make model` and `make acpr` run
+the behavioural model at a corner. `make datasheet` writes doc/datasheet.rst and its plots in doc/plots/ from
+a whole sign-off run, `build/signoff/dumtanh` unless `RUN=folder` names another, and fails when that run is
+missing or any of its files is incomplete. It needs gnuplot and KLayout as well as the tools below.
 
 The project needs `signoff`, the sign-off tool installed on this machine kind, together with ngspice,
 xschem, Magic, Tcl 8.6 with tcllib and the sky130A kit under `$PDK_ROOT`. `.ci/run` checks for each of them
@@ -164,4 +166,4 @@ the model exists, the channel's verdict is `SIGNOFF OPEN`, with every open item 
 | `trim/` | `trim.tcl`, the production trim procedure |
 | `tests/` | Tcl tests; `cases/` holds inputs written here and `faults/` the planted faults |
 | `signoff/` | `dumtanh.toml`, `core.toml`, the copied locked limits, and `pending` |
-| `doc/` | design review, failure notes, headroom table, solver tolerances, crossed corners, layout pictures |
+| `doc/` | design review, failure notes, headroom table, solver tolerances, crossed corners, the datasheet's template and generator (`gen/`) and its plots and layout pictures (`plots/`) |
