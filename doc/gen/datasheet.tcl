@@ -34,6 +34,8 @@ namespace eval datasheet {
         im3_mismatch                   "baseband IM3 on the mismatch dies"
         edge_leakage_trimmed           "die with 25 mV input offset, leakage after trim"
         edge_leakage_held              "die with 25 mV input offset, trimmed code held"
+        filter_corner                  "filter corner, -3 dB of the fitted biquad"
+        filter_im3_margin              "filter IM3 under the model's IM3"
     }
 
     # Pins of the dumtanh subcircuit
