@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CELLS := ota lowpass_filter doublet load_cmfb offset_dac mixer_quad lo_buffer bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/dumtanh.toml
-BENCHES := gain im3 noise stability startup dac
+BENCHES := gain im3 noise stability startup dac model
 CORNER ?= tt
 DIE ?= 2
 
@@ -25,14 +25,14 @@ test:
 	tclsh tests/all.tcl
 
 # every bench at the typical corner with its figures, then the benches that missed or failed
-typ: netlist layout
+typ: netlist layout model-build
 	@failed=""; \
 	for bench in $(BENCHES) headroom trim trim_edge; do \
 	  signoff sim $(CONFIG) $$bench --corner tt || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "make typ: missed or failed at tt:$$failed"; exit 1; fi
 
-corners: netlist layout
+corners: netlist layout model-build
 	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
 	  for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 

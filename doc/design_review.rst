@@ -5,6 +5,7 @@ The plan was reviewed twice before design, by reading and hand calculation only.
 worked through against the plan; the last column names the test or run that now covers it. Cases R1 to R13
 come from the first review and cases S1 to S5 from the second. Cases L1 to L7 come from the review of
 the first transistor landing, and cases B1 to B6 from the review of the revised bias before it was built.
+Cases M1 to M3 were found by the model bench's runs (doc/model.rst), not by reading.
 Severity is that of the failing case had the plan been built unchanged.
 
 .. list-table::
@@ -245,3 +246,23 @@ Severity is that of the failing case had the plan been built unchanged.
      - The DAC's PMOS supplies 25 µA: 20 µA for the generator and 5 µA for the drive resistor, so VCMD stays
        within 30 mV of VCMF.
      - ``dac`` at every corner
+   * - M1
+     - The headroom sweep is DC, where the filter's band-pass node hardly moves. With tones at 4 and 6 MHz
+       the filter alone reads −50.9 dBc at the doublet gates at slow_cold, 14 dB over its figure at 0.4 and
+       0.6 MHz, since the constant-gm bias runs the OTAs at about half of tt's current there.
+     - serious
+     - Not mended: the OTA's current splits between pair and folded branch that were tried read worse
+       (doc/failures.rst, model agreement). The row ``filter_im3_margin`` stands in signoff/pending.
+     - ``model`` prints ``filter_im3_dbc`` and ``filter_im3_margin_db`` at every corner
+   * - M2
+     - The filter lags a biquad by 2 to 5 ns, the right-half-plane zero of each integrator's OTA and
+       capacitor, so a biquad fitted to the complex response bends Q to follow the phase.
+     - moderate
+     - The biquad is fitted to the magnitude up to 12 MHz and the phase left over is printed as a delay.
+     - ``model`` prints ``filter_fit_err_pct`` and ``filter_excess_delay_ns`` at every corner
+   * - M3
+     - With tones at 0.4 and 0.6 MHz the static-quad channel reads 1.7 to 1.9 dB worse IM3 than the model,
+       whose sweep runs with the LO running, at the fast corners.
+     - moderate
+     - Not mended; ``model_im3_agreement`` stands in signoff/pending with its attempts.
+     - ``model`` prints ``im3_error_db`` at every corner

@@ -216,6 +216,48 @@ Layout: mismatch of the merged devices
   commit 3831727. The merged netlist now writes ``mult`` beside ``m``; the same die reads
   a static output offset of −0.24 mV instead of −5.1 mV, and the 15 dies hold at least 50.4 dB.
 
+Model bench: a sweep window past the written times
+  The DC sweep's transient stopped at exactly 20 LO cycles, and ``wrdata`` writes 11 digits, so the last
+  written time (8.3333333333e-09 s) fell short of the window's end and the DFT refused the window. The
+  sweep now runs a quarter cycle longer than its window.
+
+Model bench: a biquad fitted to the phasor bent Q
+  Fitted to the complex ``.ac`` response up to 30 MHz, the biquad left 48% at tt: the filter lags a
+  biquad by 2 to 5 ns, the right-half-plane zero of each integrator's OTA and capacitor, and the fit bent Q
+  to follow the phase. The biquad is now fitted to the magnitude up to the specified 12 MHz corner
+  (0.03% left at tt) and the phase left over is printed as a delay.
+
+Model bench: hand reruns without signoff's start file
+  Reruns of the bench command by hand read the kit without ``ngbehavior=hsa`` and gave a different
+  filter (3.0 against 2.8 ns of delay, −63.5 against −65.6 dBc of filter IM3). Hand reruns now point
+  ``SPICE_USERINIT_DIR`` at the ``.spiceinit`` that signoff writes.
+
+Model fault: an overdamped filter that the fit cannot read
+  The filter fault was first the first integrator's capacitors at one finger of six. That filter is
+  overdamped (Q near 0.25): under 12 MHz it reads as one pole, the biquad fit found no second-order term
+  and the bench stopped, which is a crash and no catch. The fault is the second integrator's capacitors,
+  whose filter the fit reads (f0 27.5 MHz, Q 2.0, corner 40.9 MHz at tt), out of ``filter_corner``.
+
+Model agreement
+  ``model_im3_agreement`` missed at slow_cold (2.95 dB), fast_cold (2.74) and fast_hot (2.17) in the
+  model bench runs at every corner (doc/model.rst). Attempts:
+
+  1. The model as the specification has it: biquad fitted to the ``.ac``, odd series fitted to 11 DC
+     levels to ±450 mV with the LO running, carrier over cycles 1 to 20: 0.36 to 2.95 dB.
+  2. The sweep itself: carrier over cycles 1 to 100 (0.03 dB of model IM3 at tt), reltol 1e-5 (0.11 dB),
+     and the static curve in 2.5 mV steps against the fitted series at fast_hot (−55.52 against −55.51
+     dBc). None moves the difference; the fit is not its cause.
+  3. The filter's share, the largest at slow_cold (filter alone −50.9 dBc at 4 and 6 MHz, −65.5 dBc at
+     0.4 and 0.6 MHz): the OTA's current split between input pair and folded branch, tried on the
+     slow_cold two-tone run with the tail at 8, 9 and 11 units of 10 and the fixed sinks at 1, 2 and 3
+     units. Every split read worse than the drawn one (−47.0 to −49.6 dBc of filter IM3), so none was
+     kept.
+
+  Cause: the filter's OTAs lose loop gain and current at the tones, worst at slow_cold, and at the fast
+  corners the static-quad channel reads 1.7 to 1.9 dB worse than the model with tones at 0.4 and 0.6 MHz,
+  a difference between the quad held and the LO running that a sweep with the LO running cannot hold.
+  The row stays in ``signoff/pending`` with these figures.
+
 Still open
   At ff, 1.62 V and 125 C, a crossing outside the locked corners, ota2's PMOS cascodes reach −6.8 mV of
   VDS − VDSAT and the doublet tails 41.8 mV at the ±400 mV instants (doc/crossed_corners.rst). Every row
