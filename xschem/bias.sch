@@ -124,13 +124,13 @@ T {VCMF generator} 2460 -70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 100 0 0 {name=MOV2 L=6 W=300 nf=24 model=pfet_01v8_lvt spiceprefix=X}
 T {CTAT half} 2490 135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 100 0 0 {name=MOV1 L=6 W=150 nf=12 model=pfet_01v8_lvt spiceprefix=X}
-T {PTAT half of 20 uA into VCMF} 2710 135 0 0 0.2 0.2 {}
+T {PTAT half of 22 uA into VCMF} 2710 135 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2660 100 0 0 {name=l31 lab=ZPB}
 C {lab_pin.sym} 2440 100 0 0 {name=l32 lab=ZPC}
 C {sky130_fd_pr/res_high_po.sym} 2700 420 0 0 {name=RCM W=0.69 L=35 model=res_high_po spiceprefix=X mult=1}
-T {0.38 V at 22 uA, from both headroom limits} 2715 455 0 0 0.2 0.2 {}
+T {0.37 V at 22 uA, from both headroom limits} 2715 455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2680 560 0 0 {name=MV L=0.25 W=5.3 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-T {narrow input device density, 20 uA} 2710 595 0 0 0.2 0.2 {}
+T {narrow input device density, 22 uA} 2710 595 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2700 490 0 1 {name=l33 lab=VX}
 N 520 70 520 0 {lab=VDD}
 N 520 100 520 70 {lab=VDD}
