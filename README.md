@@ -148,18 +148,20 @@ a whole sign-off run, `build/signoff/dumtanh` unless `RUN=folder` names another,
 missing or any of its files is incomplete. It needs gnuplot and KLayout as well as the tools below.
 
 The project needs `signoff`, the sign-off tool installed on this machine kind, together with ngspice,
-xschem, Magic, Tcl 8.6 with tcllib and the sky130A kit under `$PDK_ROOT`. `.ci/run` checks for each of them
-and installs the Debian packages it uses. Only a run whose last line is `SIGNOFF PASS` is signed off. Until
-the model exists, the channel's verdict is `SIGNOFF OPEN`, with every open item in `signoff/pending`.
+xschem, Magic, Verilator, Tcl 8.6 with tcllib and the sky130A kit under `$PDK_ROOT`. `.ci/run` checks for
+each of them and installs the Debian packages it uses. Only a run whose last line is `SIGNOFF PASS` is
+signed off. The channel's verdict is `SIGNOFF OPEN` while items stand in `signoff/pending`: the model's
+agreement with the transistors, the filter's own IM3 margin and the headroom at one crossed corner.
 
 ## Repository
 
 | folder | content |
 |---|---|
-| `xschem/` | leaf cells (`ota`, `doublet`, `load_cmfb`, `offset_dac`, `mixer_quad`, `lo_buffer`, `bias`) and `lowpass_filter`; `doublet` and `mixer_quad` are drawn with wires, the others are still grids of devices joined by labels |
+| `xschem/` | leaf cells (`ota`, `doublet`, `load_cmfb`, `offset_dac`, `mixer_quad`, `lo_buffer`, `bias`) and `lowpass_filter`, each drawn with wires |
+| `model/` | the behavioural model (`dumtanh_model.sv`), its Verilator bench with the I/Q receiver (`model_bench.sv`) and the fits (`fit.tcl`) |
 | `spice/` | `dumtanh.spice`, the channel, with estimated wire loads on the nets between blocks |
 | `layout/` | Magic Tcl scripts of the drawn core: `doublet.tcl`, `mixer_quad.tcl` and their shared `draw.tcl` |
-| `bench/` | ngspice decks, their Tcl post scripts, the trim, stability and headroom command benches, `lib/` measurements |
+| `bench/` | ngspice decks, their Tcl post scripts, the trim, stability, headroom and model command benches, `lib/` measurements |
 | `bench/core/` | the drawn cells' own benches (quad on-resistance, doublet Gm) |
 | `bench/crossed/` | the crossed-corner configuration, run outside CI |
 | `bench/blocks/` | development benches of single blocks |
