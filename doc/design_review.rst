@@ -251,8 +251,9 @@ Severity is that of the failing case had the plan been built unchanged.
        the filter alone reads −50.9 dBc at the doublet gates at slow_cold, 14 dB over its figure at 0.4 and
        0.6 MHz, since the constant-gm bias runs the OTAs at about half of tt's current there.
      - serious
-     - Not mended: the OTA's current splits between pair and folded branch that were tried read worse
-       (doc/failures.rst, model agreement). The row ``filter_im3_margin`` stands in signoff/pending.
+     - Not mended: the OTA's current splits between pair and folded branch read worse, and an OTA bias
+       three quarters from the reference core helped (−51.7 against −48.6 dBc at slow_cold) but pushed the
+       DAC rows out and was reverted (doc/failures.rst). ``filter_im3_margin`` stands in signoff/pending.
      - ``model`` prints ``filter_im3_dbc`` and ``filter_im3_margin_db`` at every corner
    * - M2
      - The filter lags a biquad by 2 to 5 ns, the right-half-plane zero of each integrator's OTA and

@@ -238,6 +238,25 @@ Model fault: an overdamped filter that the fit cannot read
   and the bench stopped, which is a crash and no catch. The fault is the second integrator's capacitors,
   whose filter the fit reads (f0 27.5 MHz, Q 2.0, corner 40.9 MHz at tt), out of ``filter_corner``.
 
+Filter distortion at cold: the OTA bias moved, then moved back
+  With tones at 4 and 6 MHz the filter alone reads −50.9 dBc at the doublet gates at slow_cold, 12.6 dB
+  over tt and 14 dB over its own figure at 0.4 and 0.6 MHz. The OTAs run from the constant-gm core,
+  whose current goes as 1/(µ·R²): at slow_cold (cold mobility, high poly) it is about half of tt's, which
+  halves the input pair's linear range while the output current that the filter asks of the OTA stays the
+  same. Tried (commits 971123a and db8e631): three quarters of the OTAs' current from the reference core
+  (a bandgap voltage over poly, within about 10% of tt at the slow corners) and a quarter from the
+  constant-gm core, the same 17.9 µA at tt (34.50 mW), with the integrating capacitors at 30 × 30.9 µm a
+  finger for a 12.00 MHz corner at tt. The clean-clone ``.ci/run`` of commit ff34353 gave the channel's
+  worst IM3 −51.67 dBc (−48.58 before), −50.68 dBc on the mismatch dies (−47.26), model agreement 0.43
+  to 2.63 dB (missed at fast_cold and fast_hot only) and the filter 4.8 to 13.1 dB under the model. It
+  failed two rows that had held: ``dac_step_corners`` at fast_hot (1.0514 mV, at most 1.045) and
+  ``dac_range_corners`` at slow_cold (59.05 mV, at least 60). The input-referred DAC step divides by the
+  filter's DC gain, which moved from 0.956 to 0.979 at slow_cold and from 0.980 to 0.955 at fast_hot with
+  the OTAs' gain. Before, that spread ran against the DAC's own spread over the corners and kept both rows
+  in; with the filter's gain flat the DAC alone would span about 1.10 times, more than the 1.097 that the two
+  rows leave. Both commits were reverted. The fix needs the DAC step's own spread over the corners
+  narrowed first; it stands open with ``filter_im3_margin`` in signoff/pending.
+
 Model agreement
   ``model_im3_agreement`` missed at slow_cold (2.95 dB), fast_cold (2.74) and fast_hot (2.17) in the
   model bench runs at every corner (doc/model.rst). Attempts:
@@ -252,6 +271,10 @@ Model agreement
      slow_cold two-tone run with the tail at 8, 9 and 11 units of 10 and the fixed sinks at 1, 2 and 3
      units. Every split read worse than the drawn one (−47.0 to −49.6 dBc of filter IM3), so none was
      kept.
+
+  4. The OTA bias above, three quarters from the reference core: 0.43 to 2.63 dB in the clean-clone run
+     of commit ff34353, missed at fast_cold and fast_hot only, and reverted for the DAC rows that it
+     pushed out.
 
   Cause: the filter's OTAs lose loop gain and current at the tones, worst at slow_cold, and at the fast
   corners the static-quad channel reads 1.7 to 1.9 dB worse than the model with tones at 0.4 and 0.6 MHz,
