@@ -68,9 +68,9 @@ fifth of the sweep's time points.
 Agreement with the transistors
 ------------------------------
 
-The specification asks the model's IM3 to agree with the transistors' static-quad IM3 within 2 dB. At
-the model bench runs of commit ef8cd4d (``signoff sim signoff/dumtanh.toml model``, all five corners,
-doublet and quad extracted) it does at tt and slow_hot only:
+The specification asks the model's IM3 to agree with the transistors' static-quad IM3 within 2 dB. In
+the clean-clone ``.ci/run`` of commit e42337b (the model bench at all five corners, doublet and quad
+extracted; the same figures as the bench runs made while building it) it does at tt and slow_hot only:
 
 ===========  ===============  ================  ==========  ==================  ============
 corner       transistors      model             difference  filter alone        corner
@@ -97,8 +97,10 @@ comes from (by hand, with the same headers and netlists):
   difference that is there already at low frequency, between the quad static and the LO running, and
   that the model's sweep, taken with the LO running as the specification asks, does not hold.
 
-Three attempts are recorded in the failure notes (model agreement); the row stays in
-``signoff/pending``.
+Four attempts are recorded in the failure notes (model agreement). The fourth, an OTA bias three quarters
+from the reference core, brought the difference to 0.43 to 2.63 dB (missed at fast_cold and fast_hot) and
+the channel's worst IM3 from −48.6 to −51.7 dBc, but moved the filter's DC gain enough to push the DAC
+step and range rows out, and was reverted. The row stays in ``signoff/pending``.
 
 Filter corner
 -------------

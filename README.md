@@ -32,29 +32,31 @@ extracted netlists (capacitance only); the filter, bias, load CM amplifier, DAC 
 
 ## Results
 
-Every figure below comes from the whole sign-off of a clean clone, `bash .ci/run` on commit ec4e234 of
+Every figure below comes from the whole sign-off of a clean clone, `bash .ci/run` on commit 7286e11 of
 2026-12-20 with an empty HOME (`make check`: `signoff run signoff/core.toml`, then `signoff run
-signoff/dumtanh.toml`). Every channel row simulates the doublet and the quad from their extracted layouts
-(capacitance only) and the filter, bias, load CM amplifier, DAC and LO buffers as schematic; signoff labels
-such a partly drawn channel "on the schematic". "Worst" is the worst corner or die; rows marked own are
-the project's, in `signoff/dumtanh.toml`.
+signoff/dumtanh.toml`), which is also the run behind doc/datasheet.rst (`make datasheet`, with the table at
+every corner and the plots). Every channel row simulates the doublet and the quad from their extracted
+layouts (capacitance only) and the filter, bias, load CM amplifier, DAC and LO buffers as schematic; signoff
+labels such a partly drawn channel "on the schematic". The model rows come from the behavioural model fitted
+at each corner to that channel (doc/model.rst). "Worst" is the worst corner or die; rows marked own are the
+project's, in `signoff/dumtanh.toml`.
 
 | row | limit | tt | worst | where | netlist |
 |---|---|---|---|---|---|
 | conversion gain, typical | ≥ −15 dB | −10.17 | −10.17 | tt | extracted core |
 | conversion gain | ≥ −15 dB | −10.17 | −12.42 | slow_hot | extracted core |
 | baseband IM3, worst of codes 0, 32, 63 | ≤ −45 dBc | −53.82 | −48.58 | slow_cold | extracted core |
-| baseband IM3 on the five mismatch dies at slow_cold (own row) | ≤ −45 dBc |  | −46.79 | slow_cold sample 1 | extracted core |
-| carrier leakage after trim, 15 dies | ≥ 40 dB | 58.24 | 55.21 | slow_hot sample 4 | extracted core |
-| carrier leakage, code held over V and T, 15 dies | ≥ 33 dB | 52.94 | 50.41 | slow_hot sample 4 | extracted core |
-| carrier leakage before trim, 15 dies | printed | 36.01 | 36 | fast_hot sample 2 | extracted core |
+| baseband IM3 on the five mismatch dies at slow_cold (own row) | ≤ −45 dBc |  | −47.26 | slow_cold sample 1 | extracted core |
+| carrier leakage after trim, 15 dies | ≥ 40 dB | 51.64 to 64.59 | 51.64 | tt sample 2 | extracted core |
+| carrier leakage, code held over V and T, 15 dies | ≥ 33 dB | 48.72 to 57.74 | 48.12 | slow_hot sample 2 | extracted core |
+| carrier leakage before trim, 15 dies | printed | 35.4 to 64.59 | 35.27 to 64.59 | slow_hot sample 1, tt sample 4 | extracted core |
 | 25 mV edge die, after trim (own row) | ≥ 40 dB | 52.9 | 52.9 | tt | extracted core |
 | 25 mV edge die, code held (own row) | ≥ 33 dB | 45.07 | 45.07 | tt | extracted core |
 | DAC step, input-referred (own row) | 0.855 to 1.045 mV | 0.9977 | 0.9603 to 1.032 | slow_cold, fast_cold | extracted core |
 | DAC range, input-referred (own row) | ≥ 60 mV | 62.86 | 60.5 | slow_cold | extracted core |
-| DAC step from the trim fit, 15 dies | printed | 0.9888 to 1.077 | 0.9788 to 1.086 | slow_hot sample 4, fast_hot sample 5 | extracted core |
-| input noise at 1 MHz, 125 C, worst code | ≤ 30 nV/√Hz | 24.73 | 26.51 | slow_cold temp=125 | extracted core |
-| quad's share of the noise (estimate) | printed | 0.073 | 0.098 | slow_cold temp=125 | extracted core |
+| DAC step from the trim fit, 15 dies | printed | 0.9779 to 1.048 | 0.969 to 1.057 | slow_hot sample 3, fast_hot sample 5 | extracted core |
+| input noise at 1 MHz, 125 C, worst code | ≤ 30 nV/√Hz | 24.73 | 26.51 | slow_hot temp=125 | extracted core |
+| quad's share of the noise (estimate) | printed | 0.073 | 0.098 | slow_hot temp=125 | extracted core |
 | filter loop phase margin | ≥ 55° | 65.94 | 63.68 | fast_hot | extracted core |
 | filter OTA CM loop phase margin | ≥ 45° | 67.73 | 60.69 | fast_cold | extracted core |
 | transconductor CM loop phase margin | ≥ 45° | 65.98 | 64 | fast_cold | extracted core |
@@ -63,20 +65,31 @@ the project's, in `signoff/dumtanh.toml`.
 | start-up settling (ramp, and both cores released from zero) | ≤ 20 µs | 8.295 | 12.43 | slow_cold | extracted core |
 | supply power | ≤ 36 mW | 34.5 | 34.5 | tt | extracted core |
 | both switch pairs off, share of the LO cycle (own row) | ≤ 10 % | 0 | 7.829 | slow_cold | extracted core |
+| model IM3 against the transistors' static-quad IM3 | ≤ 2 dB | 1.614 | 2.945 | slow_cold | model, fitted to the extracted core |
+| ACPR, 16-QAM multisine at 3 dB back-off (stretch) | ≤ −40 dBc | −65.11 | −61.04 | slow_cold | model, fitted to the extracted core |
+| filter's −3 dB corner, fitted biquad (own row) | 8.49 to 17.05 MHz | 11.72 | 8.696 to 15.87 | slow_hot, fast_cold | schematic filter in the channel |
+| filter's own IM3 under the model's (own row) | ≥ 10 dB | 7.729 | −1.039 | slow_cold | extracted core and model |
 
-The model rows are not measured, because the behavioural model is not built yet: `model_im3_agreement`
-stands in `signoff/pending`, and the stretch ACPR row is printed as not measured. The quad's noise share is an estimate: the static
+Two rows miss and stand in `signoff/pending`: the model's IM3 agrees with the transistors within 2 dB at
+tt and slow_hot only (2.95 dB at slow_cold, 2.74 at fast_cold, 2.17 at fast_hot), and the filter's own IM3
+at the tones is not 10 dB under the model's at four corners (1.0 dB over it at slow_cold). Four attempts
+at the first are in doc/failures.rst (model agreement); one of them, an OTA bias three quarters from the
+reference core, took the channel's worst IM3 from −48.6 to −51.7 dBc but pushed the DAC step and range rows
+out and was reverted. The mismatch dies are not the dies of the earlier landing: redrawing the schematics
+changed the order of the devices in the netlists, and with it each device's draw for a given seed.
+
+The quad's noise share is an estimate: the static
 quad's on-switch share from `.noise` times √2 for the two switch pairs that take turns, since ngspice has
 no periodic noise analysis. The 100 Ω load's own noise is left out of the noise row and printed apart as
 `load_nv`.
 
-The sign-off simulates 2,294,837 transient time points (bench/cputime.tcl at the end of `make check`),
-39% of the 5.9 million counted at the first landing, 1.70 million of them in the 15 trim dies. The
-clean-clone run took 45 minutes of wall time on this 8-core machine, with a `make typ` run beside it for most
-of that time; its ngspice runs add up to 208 minutes of elapsed time, and the core's sign-off took about
-10 minutes more. A second clean-clone run on 9f9e30c took 37 minutes, its ngspice runs 156 minutes. Spread
-over two cores that work comes to about 80 to 90 minutes, inside CI's 120 minutes on a quiet machine but not
-on one that runs 2.5 times slower; the trim dies are still 74% of the time points. The maximum step of the carrier runs is 4 ps and that of the IM3 runs 0.4 ns, each chosen
+The sign-off simulates 2,412,854 transient time points (bench/cputime.tcl at the end of `make check`),
+41% of the 5.9 million counted at the first landing: 1.98 million in the 15 trim dies and the three edge
+dies, 161,045 in the model bench at its five corners. The clean-clone run took 46 minutes of wall time on
+this 8-core machine with a `make typ` run beside it; its ngspice runs add up to 201 minutes of elapsed
+time, the model bench's 12 of them, plus the core's sign-off and 5.5 minutes for the two channel
+faults' reruns. Spread over two cores that work comes to about 100 to 110 minutes, inside
+CI's 120 minutes on a quiet machine but not on a loaded one; the trim dies are 82% of the time points. The maximum step of the carrier runs is 4 ps and that of the IM3 runs 0.4 ns, each chosen
 by a recorded comparison (doc/reltol.rst). The 4 ps comparison was made on the schematic of an earlier
 state of this design (the LO buffers of this landing, 12 µm switches, the doublet before its last resize)
 and was not repeated on the extracted core.
@@ -86,6 +99,19 @@ the extracted core) keeps every stacked device at least 53 mV from saturation at
 every corner, and the crossings of the specification's ranges outside the locked corners are in
 doc/crossed_corners.rst. At ff, 1.62 V and 125 C ota2's cascodes reach −6.8 mV there, which stands open in
 `signoff/pending`.
+
+## Behavioural model
+
+`model/` holds the real-number SystemVerilog model that Verilator builds: the filter as a biquad whose f0,
+Q and DC gain are fitted to the filter's `.ac` at that corner (unity at DC), a complex odd series
+z = a0 + a1·x + a3·x³ + a5·x⁵ fitted by least squares to the carrier's amplitude and phase over 11 DC
+levels to ±450 mV with the LO running, and the output Re{z·e^(jωt)} at the running LO. The model bench
+(`bench/model/run.tcl`) fits and runs it at each corner and prints its IM3, its difference from the
+transistors' static-quad IM3, the filter's own IM3, the fitted corner and the ACPR of a seeded 16-QAM
+multisine. The project's row `filter_corner` holds the corner within the kit's RC spread around 12 MHz, and
+the planted fault `tests/faults/filter_cap_one_finger.patch` (the second integrator's capacitors at one
+finger of six) moves it out and is caught. doc/model.rst records the fit's choices, each with the run
+behind it, and where the model and the transistors part.
 
 ## Drawn core
 
