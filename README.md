@@ -162,7 +162,8 @@ make typ      # every bench at the typical corner with its figures; names the be
 make check    # netlists and layouts from source, the Tcl tests, then signoff run on signoff/core.toml and signoff/dumtanh.toml
 ```
 
-`make check` prints the CPU seconds and the transient time points of every bench at its end
+`make typ` exits 1 at present: it names the model bench, whose row `filter_im3_margin` misses at tt
+and stands in `signoff/pending`. `make check` prints the CPU seconds and the transient time points of every bench at its end
 (bench/cputime.tcl). `make layout` draws the core into `build/layout/`. `make corners`, `make trim CORNER=c
 DIE=n` (n mismatch dies; 0 gives one die without mismatch), `make headroom`, `make reltol` and `make
 timestep` run the longer sweeps and comparisons; the headroom bench feeds no row, so `signoff run` leaves
