@@ -245,8 +245,10 @@ Filter distortion at cold: the OTA bias moved, then moved back
   halves the input pair's linear range while the output current that the filter asks of the OTA stays the
   same. Tried (commits 971123a and db8e631): three quarters of the OTAs' current from the reference core
   (a bandgap voltage over poly, within about 10% of tt at the slow corners) and a quarter from the
-  constant-gm core, the same 17.9 µA at tt (34.50 mW), with the integrating capacitors at 30 × 30.9 µm a
-  finger for a 12.00 MHz corner at tt. The clean-clone ``.ci/run`` of commit ff34353 gave the channel's
+  constant-gm core, the same 17.9 µA at tt (34.50 mW). With less constant-gm current at slow_hot the OTAs'
+  gm fell there, and the fitted corner with it to 8.39 MHz, under ``filter_corner``'s 8.49 MHz (model
+  bench at slow_hot, ``signoff sim``); the integrating capacitors went to 30 × 30.9 µm a finger, for a
+  12.00 MHz corner at tt and 8.60 MHz at slow_hot. The clean-clone ``.ci/run`` of commit ff34353 gave the channel's
   worst IM3 −51.67 dBc (−48.58 before), −50.68 dBc on the mismatch dies (−47.26), model agreement 0.43
   to 2.63 dB (missed at fast_cold and fast_hot only) and the filter 4.8 to 13.1 dB under the model. It
   failed two rows that had held: ``dac_step_corners`` at fast_hot (1.0514 mV, at most 1.045) and

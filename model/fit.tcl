@@ -1,30 +1,14 @@
 # Model fitting: biquad from the filter's .ac, complex odd-order series from the DC sweep,
 # and the figures taken on the model's spectrum (IM3, ACPR)
 
+source [file join [file dirname [info script]] .. bench lib measure.tcl]
+
 namespace eval fit {
     variable pi [expr {acos(-1.0)}]
 }
 
 proc fit::fail {message} {
     return -code error -level 2 -errorcode [list FIT $message] $message
-}
-
-proc fit::number {value what} {
-    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-        fail "$what is not a finite number: \"$value\""
-    }
-    return [expr {double($value)}]
-}
-
-proc fit::numbers {values what} {
-    if {[catch {llength $values} count] || $count == 0} {
-        fail "$what is empty or not a list"
-    }
-    set result {}
-    foreach value $values {
-        lappend result [number $value "a value of $what"]
-    }
-    return $result
 }
 
 proc fit::same_lengths {what args} {
@@ -44,10 +28,10 @@ proc fit::same_lengths {what args} {
 # over the points up to fmax. The phase left over is reported as a delay.
 proc fit::biquad {freqs re im fmax} {
     variable pi
-    set freqs [numbers $freqs "frequencies"]
-    set re [numbers $re "real parts"]
-    set im [numbers $im "imaginary parts"]
-    set fmax [number $fmax "fit limit"]
+    set freqs [measure::numbers $freqs "frequencies"]
+    set re [measure::numbers $re "real parts"]
+    set im [measure::numbers $im "imaginary parts"]
+    set fmax [measure::number $fmax "fit limit"]
     same_lengths "frequencies and response" $freqs $re $im
     set previous -1
     foreach f $freqs {
@@ -124,8 +108,8 @@ proc fit::biquad {freqs re im fmax} {
 
 # -3 dB frequency of the biquad with natural frequency f0 and quality factor q
 proc fit::corner {f0 q} {
-    set f0 [number $f0 "natural frequency"]
-    set q [number $q "quality factor"]
+    set f0 [measure::number $f0 "natural frequency"]
+    set q [measure::number $q "quality factor"]
     if {$f0 <= 0 || $q <= 0} {
         fail "natural frequency and Q must be positive: $f0 $q"
     }
@@ -185,9 +169,9 @@ proc fit::solve {matrix vector} {
 # Needs at least 11 distinct levels that reach both signs. Returns a dict of
 # a0 a1 a3 a5, each {re im}, and the rms residual.
 proc fit::series {levels re im} {
-    set levels [numbers $levels "sweep levels"]
-    set re [numbers $re "carrier real parts"]
-    set im [numbers $im "carrier imaginary parts"]
+    set levels [measure::numbers $levels "sweep levels"]
+    set re [measure::numbers $re "carrier real parts"]
+    set im [measure::numbers $im "carrier imaginary parts"]
     set count [same_lengths "sweep levels and carriers" $levels $re $im]
     if {$count < 11} {
         fail "a sweep of $count levels, fewer than 11"
@@ -280,10 +264,10 @@ proc fit::write_tones {path tones} {
 # Dirichlet response is divided out.
 proc fit::spectrum {times i_values q_values freqs block_s n_block} {
     variable pi
-    set times [numbers $times "receiver times"]
-    set i_values [numbers $i_values "receiver I"]
-    set q_values [numbers $q_values "receiver Q"]
-    set freqs [numbers $freqs "spectrum frequencies"]
+    set times [measure::numbers $times "receiver times"]
+    set i_values [measure::numbers $i_values "receiver I"]
+    set q_values [measure::numbers $q_values "receiver Q"]
+    set freqs [measure::numbers $freqs "spectrum frequencies"]
     set count [same_lengths "receiver columns" $times $i_values $q_values]
     if {$count < 16} {
         fail "only $count receiver samples"
@@ -324,26 +308,19 @@ proc fit::spectrum {times i_values q_values freqs block_s n_block} {
 # f_LO -+ 4 and -+ 6 MHz, each product against the tone beside it, worst of both sides.
 # amplitudes: dict of baseband offset in MHz (-8 -6 -4 -2 2 4 6 8) to amplitude
 proc fit::im3_dbc {amplitudes} {
-    set worst ""
+    set sides {}
     foreach side {1 -1} {
-        foreach {product tone} {2 4 8 6} {
-            foreach key [list [expr {$side * $product}] [expr {$side * $tone}]] {
-                if {![dict exists $amplitudes $key]} {
-                    fail "no amplitude at $key MHz"
-                }
+        set values {}
+        foreach offset {4 6 2 8} {
+            set key [expr {$side * $offset}]
+            if {![dict exists $amplitudes $key]} {
+                fail "no amplitude at $key MHz"
             }
-            set p [number [dict get $amplitudes [expr {$side * $product}]] "product amplitude"]
-            set t [number [dict get $amplitudes [expr {$side * $tone}]] "tone amplitude"]
-            if {$p <= 0 || $t <= 0} {
-                fail "amplitudes must be positive: $p $t"
-            }
-            set value [expr {20 * log10($p / $t)}]
-            if {$worst eq "" || $value > $worst} {
-                set worst $value
-            }
+            lappend values [dict get $amplitudes $key]
         }
+        lappend sides [measure::im3_dbc {*}$values]
     }
-    return $worst
+    return [tcl::mathfunc::max {*}$sides]
 }
 
 # Seeded 16-QAM multisine on the I channel: x(t) = Re{sum c_k exp(j 2 pi f_k t)} with
@@ -351,8 +328,8 @@ proc fit::im3_dbc {amplitudes} {
 # Tones at -f and +f fold onto one real cosine. Scaled so that max |x| = peak.
 proc fit::multisine {seed peak {bandwidth 10e6} {count 64}} {
     variable pi
-    set seed [number $seed "seed"]
-    set peak [number $peak "peak"]
+    set seed [measure::number $seed "seed"]
+    set peak [measure::number $peak "peak"]
     if {$peak <= 0} {
         fail "peak must be positive: $peak"
     }
@@ -403,8 +380,8 @@ proc fit::multisine {seed peak {bandwidth 10e6} {count 64}} {
 # Adjacent channel power of the worst side, against the channel power: bins within
 # +-edge (the carrier bin at 0 left out) against bins from edge to outer on one side
 proc fit::acpr_dbc {freqs amplitudes edge outer} {
-    set freqs [numbers $freqs "spectrum frequencies"]
-    set amplitudes [numbers $amplitudes "spectrum amplitudes"]
+    set freqs [measure::numbers $freqs "spectrum frequencies"]
+    set amplitudes [measure::numbers $amplitudes "spectrum amplitudes"]
     same_lengths "spectrum columns" $freqs $amplitudes
     if {[tcl::mathfunc::max {*}$freqs] < $outer * (1 - 1e-6) || [tcl::mathfunc::min {*}$freqs] > -$outer * (1 - 1e-6)} {
         fail "spectrum does not reach the adjacent channels' outer edges at -+$outer Hz"

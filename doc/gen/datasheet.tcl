@@ -83,18 +83,8 @@ proc datasheet::write_text {path text} {
     close $channel
 }
 
-proc datasheet::is_finite {value} {
-    if {![string is double -strict $value]} {
-        return 0
-    }
-    if {[catch {expr {abs($value) < Inf}} finite]} {
-        return 0
-    }
-    return $finite
-}
-
 proc datasheet::number {value what} {
-    if {![is_finite $value]} {
+    if {![measure::is_finite $value]} {
         fail "$what is not a finite number: \"$value\""
     }
     return [expr {double($value)}]
@@ -357,7 +347,7 @@ proc datasheet::read_values {path config} {
         if {![dict exists $units $name]} {
             fail "$path line $number: unknown row \"$name\""
         }
-        if {![is_finite $value]} {
+        if {![measure::is_finite $value]} {
             fail "$path line $number: value of $name at $where is not a finite number: \"$value\""
         }
         if {$unit ne [dict get $units $name]} {
@@ -623,7 +613,7 @@ proc datasheet::read_log {path} {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             fail "$path line $number: unparsed line \"$line\""
         }
-        if {![is_finite $value]} {
+        if {![measure::is_finite $value]} {
             fail "$path line $number: $name is not a finite number: \"$value\""
         }
         if {[dict exists $result $name]} {
