@@ -41,10 +41,10 @@ C {lab_pin.sym} 1090 235 0 1 {name=l4 lab=VBN}
 C {lab_pin.sym} 1250 140 0 0 {name=l5 lab=VBP}
 C {lab_pin.sym} 1410 270 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} 1320 345 0 1 {name=l7 lab=RS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MO1 L=2 W=16 nf=4 model=pfet_01v8 spiceprefix=X}
-T {20 uA to ota1} 1630 135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 100 0 0 {name=MO2 L=2 W=16 nf=4 model=pfet_01v8 spiceprefix=X}
-T {20 uA to ota2} 1870 135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MO1 L=2 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+T {constant-gm 1/4 to ota1} 1630 135 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 100 0 0 {name=MO2 L=2 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+T {constant-gm 1/4 to ota2} 1870 135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 60 0 0 {name=RQ10 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2100 150 0 0 {name=RQ9 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2100 240 0 0 {name=RQ8 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
@@ -377,3 +377,39 @@ N 880 1710 1180 1710 {lab=VSS}
 N 1180 1710 1560 1710 {lab=VSS}
 N 3160 0 3160 1030 {lab=VDD}
 N 100 860 100 1710 {lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3460 1130 0 0 {name=MO1C L=6 W=186 nf=24 model=pfet_01v8_lvt spiceprefix=X}
+T {CTAT half} 3490 1165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3680 1130 0 0 {name=MO1P L=6 W=93 nf=12 model=pfet_01v8_lvt spiceprefix=X}
+T {PTAT half: 3/4 of ota1's 18 uA} 3710 1165 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3660 1130 0 0 {name=lo1b lab=ZPB}
+C {lab_pin.sym} 3760 1200 0 1 {name=lo1f lab=IBF1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3980 1130 0 0 {name=MO2C L=6 W=186 nf=24 model=pfet_01v8_lvt spiceprefix=X}
+T {CTAT half} 4010 1165 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4200 1130 0 0 {name=MO2P L=6 W=93 nf=12 model=pfet_01v8_lvt spiceprefix=X}
+T {PTAT half: 3/4 of ota2's 18 uA} 4230 1165 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4180 1130 0 0 {name=lo2b lab=ZPB}
+C {lab_pin.sym} 4280 1200 0 1 {name=lo2f lab=IBF2}
+T {OTA currents, 3/4 from the reference} 3420 980 0 0 0.25 0.25 {}
+N 3480 1100 3480 1030 {lab=VDD}
+N 3480 1130 3480 1100 {lab=VDD}
+N 3480 1160 3480 1200 {lab=IBF1}
+N 3700 1100 3700 1030 {lab=VDD}
+N 3700 1130 3700 1100 {lab=VDD}
+N 3700 1160 3700 1200 {lab=IBF1}
+N 3480 1200 3700 1200 {lab=IBF1}
+N 3700 1200 3760 1200 {lab=IBF1}
+N 2780 1240 3420 1240 {lab=ZPC}
+N 3420 1240 3420 1130 {lab=ZPC}
+N 3420 1130 3440 1130 {lab=ZPC}
+N 4000 1100 4000 1030 {lab=VDD}
+N 4000 1130 4000 1100 {lab=VDD}
+N 4000 1160 4000 1200 {lab=IBF2}
+N 4220 1100 4220 1030 {lab=VDD}
+N 4220 1130 4220 1100 {lab=VDD}
+N 4220 1160 4220 1200 {lab=IBF2}
+N 4000 1200 4220 1200 {lab=IBF2}
+N 4220 1200 4280 1200 {lab=IBF2}
+N 3420 1240 3940 1240 {lab=ZPC}
+N 3940 1240 3940 1130 {lab=ZPC}
+N 3940 1130 3960 1130 {lab=ZPC}
+N 3160 1030 4220 1030 {lab=VDD}
