@@ -77,8 +77,6 @@ C {lab_pin.sym} 220 1300 0 0 {name=l16 lab=ZGA}
 C {lab_pin.sym} 440 1260 0 0 {name=l17 lab=ZSX}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1130 0 1 {name=MZB L=6 W=96 nf=12 model=pfet_01v8_lvt spiceprefix=X}
 T {reference mirror diode, weak inversion at ss -40 C} 870 1165 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1300 0 1 {name=MZ2 L=4 W=160 nf=8 model=nfet_01v8_lvt spiceprefix=X}
-T {same as MZ1} 870 1335 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 1450 0 1 {name=RZ1 W=0.69 L=24 model=res_high_po spiceprefix=X mult=1}
 T {VT ln 8 across it, 5 uA PTAT} 865 1485 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 900 1590 0 1 {name=QZ2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
@@ -91,11 +89,30 @@ C {sky130_fd_pr/pnp_05v5.sym} 1160 1450 0 0 {name=QZ1 model=pnp_05v5_W3p40L3p40 
 T {unit emitter} 1190 1498 0 0 0.2 0.2 {}
 C {lab_pin.sym} 950 1170 0 1 {name=l18 lab=ZPB}
 C {lab_pin.sym} 1110 1260 0 0 {name=l19 lab=ZGA}
-C {lab_pin.sym} 770 1300 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 1290 1300 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 880 1375 0 0 {name=l22 lab=ZB}
 C {lab_pin.sym} 880 1520 0 0 {name=l23 lab=ZE2}
 C {lab_pin.sym} 1180 1375 0 1 {name=l24 lab=ZA}
+T {holds ZA = ZB} 560 1735 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 680 1830 0 1 {name=MAL2 L=4 W=10 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load, diode} 650 1865 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1830 0 0 {name=MAL1 L=4 W=10 nf=2 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror load, drives ZPB} 870 1865 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 1970 0 1 {name=MA2 L=4 W=40 nf=8 model=nfet_01v8_lvt spiceprefix=X}
+T {amplifier input, ZB side} 650 2005 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1970 0 0 {name=MA1 L=4 W=40 nf=8 model=nfet_01v8_lvt spiceprefix=X}
+T {amplifier input, ZA side} 870 2005 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 2110 0 0 {name=MAT L=2 W=2 nf=1 model=nfet_01v8 spiceprefix=X}
+T {tail from constant-gm VBN} 770 2145 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1780 0 0 {name=la1 lab=VDD}
+C {lab_pin.sym} 740 1900 0 1 {name=la2 lab=ZAD}
+C {lab_pin.sym} 700 1970 0 1 {name=la3 lab=ZB}
+C {lab_pin.sym} 820 1970 0 0 {name=la4 lab=ZA}
+C {lab_pin.sym} 550 1970 0 0 {name=la5 lab=VSS}
+C {lab_pin.sym} 970 1970 0 1 {name=la6 lab=VSS}
+C {lab_pin.sym} 760 2055 0 1 {name=la7 lab=ZAT}
+C {lab_pin.sym} 720 2110 0 0 {name=la8 lab=VBN}
+C {lab_pin.sym} 760 2170 0 0 {name=la9 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 1130 0 0 {name=MZC L=6 W=192 nf=24 model=pfet_01v8_lvt spiceprefix=X}
 T {CTAT mirror diode} 1570 1165 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1540 1300 0 0 {name=MZ5 L=4 W=360 nf=18 model=nfet_01v8_lvt spiceprefix=X}
@@ -235,27 +252,21 @@ N 880 1100 880 1030 {lab=VDD}
 N 880 1130 880 1100 {lab=VDD}
 N 1180 1100 1180 1030 {lab=VDD}
 N 1180 1130 1180 1100 {lab=VDD}
-N 880 1160 880 1210 {lab=ZPB}
-N 880 1210 880 1240 {lab=ZPB}
-N 880 1240 880 1270 {lab=ZPB}
+N 880 1160 880 1375 {lab=ZB}
 N 920 1130 950 1130 {lab=ZPB}
-N 950 1130 1140 1130 {lab=ZPB}
+N 950 1130 1020 1130 {lab=ZPB}
+N 1020 1130 1140 1130 {lab=ZPB}
 N 950 1130 950 1170 {lab=ZPB}
-N 950 1170 950 1210 {lab=ZPB}
-N 950 1210 880 1210 {lab=ZPB}
 N 520 1270 520 1240 {lab=ZPB}
-N 520 1240 880 1240 {lab=ZPB}
+N 520 1240 1020 1240 {lab=ZPB}
 N 1180 1160 1180 1210 {lab=ZGA}
 N 1180 1210 1180 1230 {lab=ZGA}
 N 1180 1230 1180 1270 {lab=ZGA}
-N 920 1300 1110 1300 {lab=ZGA}
 N 1110 1300 1140 1300 {lab=ZGA}
 N 1110 1300 1110 1260 {lab=ZGA}
 N 1110 1260 1110 1210 {lab=ZGA}
 N 1110 1210 1180 1210 {lab=ZGA}
-N 880 1300 770 1300 {lab=VSS}
 N 1180 1300 1290 1300 {lab=VSS}
-N 880 1330 880 1375 {lab=ZB}
 N 880 1375 880 1420 {lab=ZB}
 N 880 1480 880 1520 {lab=ZE2}
 N 880 1520 880 1560 {lab=ZE2}
@@ -272,6 +283,33 @@ N 1180 1480 1180 1500 {lab=VSS}
 N 1180 1500 1180 1710 {lab=VSS}
 N 1140 1450 1140 1500 {lab=VSS}
 N 1140 1500 1180 1500 {lab=VSS}
+N 620 1780 660 1780 {lab=VDD}
+N 660 1780 860 1780 {lab=VDD}
+N 660 1780 660 1800 {lab=VDD}
+N 660 1830 660 1800 {lab=VDD}
+N 860 1780 860 1800 {lab=VDD}
+N 860 1830 860 1800 {lab=VDD}
+N 700 1830 740 1830 {lab=ZAD}
+N 740 1830 820 1830 {lab=ZAD}
+N 740 1830 740 1900 {lab=ZAD}
+N 740 1900 660 1900 {lab=ZAD}
+N 660 1860 660 1900 {lab=ZAD}
+N 660 1900 660 1940 {lab=ZAD}
+N 860 1860 860 1900 {lab=ZPB}
+N 860 1900 860 1940 {lab=ZPB}
+N 860 1900 1020 1900 {lab=ZPB}
+N 1020 1900 1020 1240 {lab=ZPB}
+N 1020 1240 1020 1130 {lab=ZPB}
+N 660 1970 550 1970 {lab=VSS}
+N 860 1970 970 1970 {lab=VSS}
+N 660 2000 660 2030 {lab=ZAT}
+N 660 2030 760 2030 {lab=ZAT}
+N 760 2030 860 2030 {lab=ZAT}
+N 860 2030 860 2000 {lab=ZAT}
+N 760 2030 760 2055 {lab=ZAT}
+N 760 2055 760 2080 {lab=ZAT}
+N 760 2110 760 2140 {lab=VSS}
+N 760 2140 760 2170 {lab=VSS}
 N 1560 1100 1560 1030 {lab=VDD}
 N 1560 1130 1560 1100 {lab=VDD}
 N 1520 1130 1500 1130 {lab=ZPC}
