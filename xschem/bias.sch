@@ -76,7 +76,7 @@ C {lab_pin.sym} 220 1130 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 220 1300 0 0 {name=l16 lab=ZGA}
 C {lab_pin.sym} 440 1260 0 0 {name=l17 lab=ZSX}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1130 0 1 {name=MZB L=6 W=96 nf=12 model=pfet_01v8_lvt spiceprefix=X}
-T {reference mirror diode, weak inversion at ss -40 C} 870 1165 0 1 0.2 0.2 {}
+T {feeds RZ1, weak inversion at ss -40 C} 870 1165 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 1450 0 1 {name=RZ1 W=0.69 L=24 model=res_high_po spiceprefix=X mult=1}
 T {VT ln 8 across it, 5 uA PTAT} 865 1485 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 900 1590 0 1 {name=QZ2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
