@@ -3,7 +3,7 @@
 .include ../build/xschem/lowpass_filter.spice
 .param flo=2.4e9 vin=0.2 code=32
 * maximum time step, also of the trim runs; doc/reltol.rst compares 1, 2 and 4 ps
-.param tmax=4p
+.param tmax=8p
 
 * supply
 vdd vdd 0 {vdd}

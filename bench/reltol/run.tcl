@@ -1,11 +1,11 @@
 # Tolerance checks: the typical im3 run and one trimmed die rerun at a tighter reltol, or with --step
-# the trim's tt die without mismatch and the typical gain run at maximum time steps of 1, 2 and 4 ps
+# the trim's tt die without mismatch and the typical gain run at maximum time steps of 1, 2, 4 and 8 ps
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set tight 1e-5
 set limit_db 0.5
 set agree_db 0.01
-set steps {1e-12 2e-12 4e-12}
+set steps {1e-12 2e-12 4e-12 8e-12}
 set step_limit_db 0.3
 set width 2
 
@@ -125,7 +125,7 @@ proc write_section {path name text} {
     set first [string first $begin $old]
     set last [string first $end $old]
     if {$first >= 0 && $last > $first} {
-        set new [string replace $old $first [expr {$last + [string length $end]}] [string trimright $block \n]]
+        set new [string replace $old $first [expr {$last + [string length $end] - 1}] [string trimright $block \n]]
     } elseif {$first < 0 && $last < 0} {
         set new "[string trimright $old \n]\n\n$block"
     } else {
