@@ -8,16 +8,16 @@ T {Tow-Thomas biquad, Butterworth, 12 MHz} 100 -800 0 0 0.3 0.3 {}
 C {ota.sym} 800 0 0 0 {name=x1}
 T {ota1, lossy integrator} 740 165 0 0 0.2 0.2 {}
 C {lab_wire.sym} 800 150 0 0 {name=l1 lab=CM1}
-C {sky130_fd_pr/res_high_po.sym} 800 -300 1 0 {name=RQ1 W=4.07 L=5.6 model=res_high_po spiceprefix=X mult=1}
-T {RQ 0.55 kOhm: Q 0.707 tuned} 845 -285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -300 1 0 {name=RQ1 W=4.07 L=9.05 model=res_high_po spiceprefix=X mult=1}
+T {RQ 0.82 kOhm: Q, 1.5x level} 845 -285 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -320 0 0 {name=l2 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -460 1 0 {name=C11 model=cap_mim_m3_1 W=30 L=30.9 MF=6 spiceprefix=X}
-T {C 11.2 pF: 12 MHz corner at tt} 845 -445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 300 1 0 {name=RQ2 W=4.07 L=5.6 model=res_high_po spiceprefix=X mult=1}
-T {RQ 0.55 kOhm: Q 0.707 tuned} 845 315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -460 1 0 {name=C11 model=cap_mim_m3_1 W=30 L=22.5 MF=6 spiceprefix=X}
+T {C 8.2 pF: 12 MHz at tt} 845 -445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 300 1 0 {name=RQ2 W=4.07 L=9.05 model=res_high_po spiceprefix=X mult=1}
+T {RQ 0.82 kOhm: Q, 1.5x level} 845 315 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 280 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 500 1 0 {name=C12 model=cap_mim_m3_1 W=30 L=30.9 MF=6 spiceprefix=X}
-T {C 11.2 pF: 12 MHz corner at tt} 845 515 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 500 1 0 {name=C12 model=cap_mim_m3_1 W=30 L=22.5 MF=6 spiceprefix=X}
+T {C 8.2 pF: 12 MHz at tt} 845 515 0 0 0.2 0.2 {}
 C {ipin.sym} 740 -20 0 0 {name=p5 lab=VCMF}
 C {ipin.sym} 740 40 0 0 {name=p6 lab=IB1}
 C {iopin.sym} 860 60 0 0 {name=p8 lab=VDD}
@@ -25,35 +25,35 @@ C {iopin.sym} 860 80 0 0 {name=p9 lab=VSS}
 C {ota.sym} 1900 0 0 0 {name=x2}
 T {ota2, integrator} 1840 165 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1900 150 0 0 {name=l4 lab=CM2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -300 1 0 {name=C21 model=cap_mim_m3_1 W=30 L=30.9 MF=6 spiceprefix=X}
-T {C 11.2 pF: 12 MHz corner at tt} 1945 -285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 300 1 0 {name=C22 model=cap_mim_m3_1 W=30 L=30.9 MF=6 spiceprefix=X}
-T {C 11.2 pF: 12 MHz corner at tt} 1945 315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -300 1 0 {name=C21 model=cap_mim_m3_1 W=30 L=22.5 MF=6 spiceprefix=X}
+T {C 8.2 pF: 12 MHz at tt} 1945 -285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 300 1 0 {name=C22 model=cap_mim_m3_1 W=30 L=22.5 MF=6 spiceprefix=X}
+T {C 8.2 pF: 12 MHz at tt} 1945 315 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1840 -20 0 0 {name=l5 lab=VCMF}
 C {ipin.sym} 1840 40 0 0 {name=p7 lab=IB2}
 C {lab_pin.sym} 1960 60 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 1960 80 0 1 {name=l7 lab=VSS}
 C {ipin.sym} 100 -170 0 0 {name=p1 lab=INP}
 C {ipin.sym} 100 210 0 0 {name=p2 lab=INN}
-C {sky130_fd_pr/res_high_po.sym} 300 -170 3 0 {name=RI1 W=4.07 L=8.0 model=res_high_po spiceprefix=X mult=1}
-T {RI 0.74 kOhm: trims OTA loss} 340 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 -170 3 0 {name=RI1 W=4.07 L=12.65 model=res_high_po spiceprefix=X mult=1}
+T {RI 1.11 kOhm: OTA loss, 1.5x level} 340 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -150 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 210 3 0 {name=RI2 W=4.07 L=8.0 model=res_high_po spiceprefix=X mult=1}
-T {RI 0.74 kOhm: trims OTA loss} 340 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 210 3 0 {name=RI2 W=4.07 L=12.65 model=res_high_po spiceprefix=X mult=1}
+T {RI 1.11 kOhm: OTA loss, 1.5x level} 340 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 230 0 0 {name=l9 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1290 -170 3 0 {name=R21 W=4.07 L=9.27 model=res_high_po spiceprefix=X mult=1}
-T {R 0.84 kOhm, integrator input: noise} 1330 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1290 -170 3 0 {name=R21 W=4.07 L=14.55 model=res_high_po spiceprefix=X mult=1}
+T {R 1.26 kOhm: OTA current, noise} 1330 -200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1290 -150 0 0 {name=l10 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1290 210 3 0 {name=R22 W=4.07 L=9.27 model=res_high_po spiceprefix=X mult=1}
-T {R 0.84 kOhm, integrator input: noise} 1330 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1290 210 3 0 {name=R22 W=4.07 L=14.55 model=res_high_po spiceprefix=X mult=1}
+T {R 1.26 kOhm: OTA current, noise} 1330 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1290 230 0 0 {name=l11 lab=VSS}
 C {opin.sym} 2600 -170 0 0 {name=p3 lab=OUTP}
 C {opin.sym} 2600 210 0 0 {name=p4 lab=OUTN}
-C {sky130_fd_pr/res_high_po.sym} 800 -660 1 0 {name=RF1 W=4.07 L=9.27 model=res_high_po spiceprefix=X mult=1}
-T {R 0.84 kOhm, crossed feedback: noise} 845 -645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -660 1 0 {name=RF1 W=4.07 L=14.55 model=res_high_po spiceprefix=X mult=1}
+T {R 1.26 kOhm, crossed feedback} 845 -645 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -680 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 700 1 0 {name=RF2 W=4.07 L=9.27 model=res_high_po spiceprefix=X mult=1}
-T {R 0.84 kOhm, crossed feedback: noise} 845 715 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 700 1 0 {name=RF2 W=4.07 L=14.55 model=res_high_po spiceprefix=X mult=1}
+T {R 1.26 kOhm, crossed feedback} 845 715 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 680 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 540 -380 0 0 {name=l14 lab=A1N}
 C {lab_pin.sym} 520 400 0 0 {name=l15 lab=A1P}

@@ -18,7 +18,7 @@ C {sky130_fd_pr/res_high_po.sym} 560 320 0 0 {name=RCD W=0.69 L=38.1 model=res_h
 T {copy of the VCMF generator} 580 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 500 0 0 {name=MVD L=0.25 W=5.3 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 T {input device density, 20 uA} 580 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 320 0 0 {name=RDD W=0.69 L=41.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 320 0 0 {name=RDD W=0.69 L=43.95 model=res_high_po spiceprefix=X mult=1}
 T {replica drive, 5 uA x R} 820 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 500 0 0 {name=MDD L=4 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 T {5 uA sink} 820 545 0 0 0.2 0.2 {}
