@@ -50,3 +50,9 @@ VDS − VDSAT and the doublet tails 41.8 mV, under the 50 mV aim. IM3 there is �
 worst of the locked corners (−49.2 dBc at slow_cold in the same series of runs); how much of that the
 cascodes' excursion costs was not separated. It is not yet mended and stands in signoff/pending as
 ``crossed_headroom``.
+
+Rerun of the headroom bench at ff_low_hot after the OTA bias, the reference's amplifier and the filter's
+impedance changed (``signoff sim bench/crossed/crossed.toml headroom --corner ff_low_hot``, commit
+7d6deda's circuits, doublet and quad extracted): the doublet tails reach 40.1 mV and ota2's cascodes
+37.7 mV, the OTA top devices 155 mV and the least fold current is 643 µA. The other benches were not rerun
+at the crossings.

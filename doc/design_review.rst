@@ -182,7 +182,8 @@ Severity is that of the failing case had the plan been built unchanged.
      - serious
      - A reference core whose current is a bandgap voltage over res_high_po feeds the doublet, the load
        CM amplifier and the DAC, so the tails and sinks scale with the signal current; VCMF is one lvt VGS
-       plus 0.38 V of that current times poly; the OTAs stay on the constant-gm core.
+       plus 0.38 V of that current times poly; the OTAs stayed on the constant-gm core, and now take three
+       quarters of their current from the reference (M1).
      - ``make headroom`` (least fold current at every corner); ``im3``, ``dac`` and ``gain`` at every corner
    * - L6
      - Every xschem leaf was a grid of devices joined only by net labels.
@@ -206,26 +207,33 @@ Severity is that of the failing case had the plan been built unchanged.
        with body effect and the PMOS diode 0.67 to 0.79 V leave the side-A PMOS 0.18 V and the second
        NMOS 0 to 0.12 V of VDS.
      - serious
-     - Wide, weak-inversion devices (PMOS 96/6 µm, NMOS 160/4 µm) and a PTAT core of its own with the VBE copy
-       in a separate branch, whose PMOS diode is twice as wide. The side-A PMOS keeps 0.19 V and the core
-       works at ss, 1.62 V and −40 C. No amplifier was added.
+     - First built without an amplifier (wide weak-inversion devices, PMOS 96/6 µm, NMOS 160/4 µm): the
+       second NMOS (MZ2) kept 72 mV of VDS at slow_cold against the diode's 0.59 V, and its drain-induced
+       shift left ZB 5.2 mV under ZA, 12% of the 41.8 mV ΔVBE, so the PTAT current read 12% low there and
+       rose 12% from 1.62 to 1.98 V. Matching the two NMOS drains (cascodes, longer devices) or an ideal PMOS
+       mirror did not remove it (hand runs). MZ2 is gone: a five-transistor amplifier (lvt pair 40/4 µm,
+       tail from the constant-gm core) drives the PMOS gates and holds ZA = ZB, and MZB feeds RZ1 directly.
+       At slow_cold the PTAT current moves 0.6% from 1.62 to 1.98 V and I·R matches fast_cold within 1%.
      - ``dac`` and ``startup`` at every corner; bench/blocks/ref_loop.tcl
    * - B2
      - A second stable state: in the plan's core the resistors R2 carry the whole current below about
        4 µA at ss and −40 C, the return falls under 1 there, and the start-up has already let go.
      - serious
-     - The core was built without R2 across its sides: a PTAT pair (Q1 against R1 and eight Q2), whose
-       return stays at 1.2 or more down to 1 nA, and a separate branch that copies VBE onto RZ2. The start-up
-       releases on the core's gate as before.
-     - bench/blocks/ref_loop.tcl at ss and ff, 1.62 and 1.98 V, −40 and 125 C: one crossing, return 1.22 to
-       3.08 below it; ``startup`` from zero current at every corner
+     - The core was built without R2 across its sides: a PTAT pair (Q1 against R1 and eight Q2) and a
+       separate branch that copies VBE onto RZ2. With the amplifier, ZB − ZA is negative at every forced
+       current under the operating point (−17 to −70 mV from 1 nA, or from the least current the sweep
+       reaches, up to 2 µA), so the amplifier pulls the gates down until the one operating point. The
+       start-up releases on the core's gate as before.
+     - bench/blocks/ref_loop.tcl at ss and ff, 1.62 and 1.98 V, −40 and 125 C (kit sections, typical
+       poly): one sign change each, at 3.5 to 5.9 µA; ``startup`` from zero current at every corner
    * - B3
      - The core's current over supply and corner moves the DAC step from 0.82 to 1.05 mV.
      - serious
      - Mirrors 6 µm long, the VBE copy device kept saturated, RZ2 chosen for a flat I·R, DAC mirrors 4 and
-       8 µm long. I·R of the core moves −4.6% to +2% about tt over the corners; supply sensitivity from the
-       PTAT pair's VDS remains (about 3% from 1.62 to 1.98 V).
-     - ``dac`` at every corner: 0.960 to 1.032 mV
+       8 µm long, and the PTAT pair held by an amplifier (B1), which took the PTAT current's change from
+       1.62 to 1.98 V at slow_cold from 12% to 0.6%. The replica's drive resistor follows the filter's DC
+       gain (doc/failures.rst).
+     - ``dac`` at every corner: 0.975 to 1.020 mV (clean-clone run of commit 7d6deda)
    * - B4
      - A step within ±10% of 0.95 mV allows 0.855 mV, but ±30 mV of range over 63 steps needs 0.952 mV.
      - moderate
@@ -251,9 +259,10 @@ Severity is that of the failing case had the plan been built unchanged.
        the filter alone reads −50.9 dBc at the doublet gates at slow_cold, 14 dB over its figure at 0.4 and
        0.6 MHz, since the constant-gm bias runs the OTAs at about half of tt's current there.
      - serious
-     - Not mended: the OTA's current splits between pair and folded branch read worse, and an OTA bias
-       three quarters from the reference core helped (−51.7 against −48.6 dBc at slow_cold) but pushed the
-       DAC rows out and was reverted (doc/failures.rst). ``filter_im3_margin`` stands in signoff/pending.
+     - The OTAs take three quarters of their current from the reference core (held at slow_cold by the
+       reference's amplifier, B1) and the filter runs at 1.5 times its impedance, so each OTA delivers
+       two thirds of the current with more loop gain. The DAC's replica resistor follows the filter's
+       flatter gain (doc/failures.rst).
      - ``model`` prints ``filter_im3_dbc`` and ``filter_im3_margin_db`` at every corner
    * - M2
      - The filter lags a biquad by 2 to 5 ns, the right-half-plane zero of each integrator's OTA and
@@ -265,5 +274,7 @@ Severity is that of the failing case had the plan been built unchanged.
      - With tones at 0.4 and 0.6 MHz the static-quad channel reads 1.7 to 1.9 dB worse IM3 than the model,
        whose sweep runs with the LO running, at the fast corners.
      - moderate
-     - Not mended; ``model_im3_agreement`` stands in signoff/pending with its attempts.
+     - Not mended. At fast_cold the static-quad DC transfer is 1.4 dB more compressive than the running
+       one and the static two-tone a further 1.2 dB over its own DC curve (hand runs, doc/failures.rst);
+       ``model_im3_agreement`` stands in signoff/pending with its attempts.
      - ``model`` prints ``im3_error_db`` at every corner

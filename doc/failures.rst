@@ -87,6 +87,18 @@ DAC step spread with the reference core
   five corners, inside the band of 0.952 to 1.045 mV that the ±10% step and the ±30 mV range allow
   together.
 
+Reference current low at slow_cold
+  The PTAT pair of the reference core held its two emitters equal through a second NMOS (MZ2) whose gate
+  was the first's. At slow_cold (1.62 V, −40 C) MZ2 kept 72 mV of VDS against the diode's 0.59 V, and its
+  drain-induced shift left ZB 5.2 mV under ZA: 12% of the 41.8 mV ΔVBE. The PTAT current read 12% low
+  there and rose 12% from 1.62 to 1.98 V, which took the reference's I·R 3.7% under fast_cold's and the
+  DAC's replica drive with it (hand runs of the bias cell: 96.7 mV at slow_cold against 103.1 mV at
+  fast_cold). Longer NMOS (8 µm), longer or wider PMOS mirrors (12 and 3 µm), self-cascodes on both NMOS,
+  and an ideal PMOS mirror each left 4.5 to 5.5 mV, so the NMOS's low VDS was the cause. MZ2 is gone: a
+  five-transistor amplifier (lvt pair 40/4 µm, tail from the constant-gm core's VBN) drives the PMOS gates
+  and holds ZA = ZB, and MZB feeds RZ1 directly. The PTAT current at slow_cold moves 0.6% from 1.62 to
+  1.98 V, and the core settles from power-up in 3.5 µs at slow_cold with a tail 2 µm wide (6 µs at 1 µm).
+
 IM3 cost of the sink degeneration
   Degenerating the fold sinks with 120 mV of res_high_po cut their noise and brought ``noise`` at slow_hot
   from 30.62 to 28.91 nV/√Hz, but the sinks then ran close to triode at the signal peaks and ``im3`` at
@@ -238,7 +250,7 @@ Model fault: an overdamped filter that the fit cannot read
   and the bench stopped, which is a crash and no catch. The fault is the second integrator's capacitors,
   whose filter the fit reads (f0 27.5 MHz, Q 2.0, corner 40.9 MHz at tt), out of ``filter_corner``.
 
-Filter distortion at cold: the OTA bias moved, then moved back
+Filter distortion at cold: the OTA bias, the DAC rows and the impedance level
   With tones at 4 and 6 MHz the filter alone reads −50.9 dBc at the doublet gates at slow_cold, 12.6 dB
   over tt and 14 dB over its own figure at 0.4 and 0.6 MHz. The OTAs run from the constant-gm core,
   whose current goes as 1/(µ·R²): at slow_cold (cold mobility, high poly) it is about half of tt's, which
@@ -256,8 +268,28 @@ Filter distortion at cold: the OTA bias moved, then moved back
   filter's DC gain, which moved from 0.956 to 0.979 at slow_cold and from 0.980 to 0.955 at fast_hot with
   the OTAs' gain. Before, that spread ran against the DAC's own spread over the corners and kept both rows
   in; with the filter's gain flat the DAC alone would span about 1.10 times, more than the 1.097 that the two
-  rows leave. Both commits were reverted. The fix needs the DAC step's own spread over the corners
-  narrowed first; it stands open with ``filter_im3_margin`` in signoff/pending.
+  rows leave. Both commits were reverted.
+
+  The DAC's own spread was then taken apart on hand runs of the ``dac`` deck at the five corners: the step
+  times the filter's gain ran from 0.918 mV (slow_cold) to 1.004 mV (fast_hot), and 6.6% of it was the
+  replica's drive, whose reference current read low at slow_cold (see "Reference current low at
+  slow_cold"). With the reference's amplifier, the OTA bias above came back (commits 50fa058 and c94c405):
+  the ``dac`` bench read 0.975 to 1.027 mV, inside the band. The model bench at the five corners
+  (``signoff sim``, commit 3e9e06d's circuits) then gave the filter 4.7 to 13.2 dB under the model, short at
+  slow_hot (4.7), slow_cold (6.2) and tt (8.0): its OTAs still drive the filter's resistors and
+  capacitors directly, so each OTA's loop gain is only gm·R and the current it must deliver is the
+  signal over R.
+
+  The filter is now at 1.5 times its impedance: every resistor 1.5 times its value (lengths trimmed for
+  the kit's end resistance) and the capacitors 1/1.5 of theirs, then 10.5% larger, since the OTAs' higher
+  loop gain had raised the corner from 12.0 to 13.3 MHz at tt. A study of 1, 1.25 and 1.5 (model bench at
+  slow_cold, tt and fast_cold, ``noise`` at slow_hot, ``stability`` at tt) gave the filter margin at tt
+  8.0, 12.5 and 15.9 dB for 0.15 nV/√Hz of noise at slow_hot per step of 0.25 (27.34, 27.64 and 28.19
+  nV/√Hz). With the capacitors 30 × 22.72 µm the model bench at the five corners gave the filter margin
+  10.7 (slow_hot) to 20.3 dB (fast_hot) and the corner 8.61 to 16.49 MHz; 22.5 µm, drawn, centres the
+  corner between the row's bounds. The filter's DC gain went from 0.95–0.98 to 1.01–1.03 with the higher
+  loop gain, which moved the input-referred DAC step 5.5% low; RDD, the replica's drive resistor, is 43.95
+  µm long in place of 41.25, and the ``dac`` bench reads 0.975 to 1.020 mV.
 
 Model agreement
   ``model_im3_agreement`` missed at slow_cold (2.95 dB), fast_cold (2.74) and fast_hot (2.17) in the
@@ -277,13 +309,33 @@ Model agreement
   4. The OTA bias above, three quarters from the reference core: 0.43 to 2.63 dB in the clean-clone run
      of commit ff34353, missed at fast_cold and fast_hot only, and reverted for the DAC rows that it
      pushed out.
+  5. The OTA bias again, with the reference core's amplifier: 0.99 to 2.63 dB (model bench at the five
+     corners, commit 3e9e06d's circuits), missed at fast_cold (2.63) and fast_hot (2.20).
+  6. The filter at 1.5 times its impedance, its own IM3 17 to 20 dB under the model's at the fast
+     corners: 0.41 to 2.64 dB (fast_cold 2.64, fast_hot 2.46). Hand runs at fast_cold and tt split the
+     difference. The static-quad channel swept at DC in 10 mV steps gives −55.98 dBc of two-tone IM3
+     at fast_cold (−55.38 at tt) against −57.42 from the model fitted with the LO running (−55.26 at tt),
+     so at fast_cold the quad held static compresses 1.4 dB more than with the LO running. The fold's
+     output current (fold device less sink, P less N) is the same in both: at ±0.18 and ±0.36 V its
+     ratio is 1.98981 held static and 1.98981 running (mean over cycles 1 to 20). The carrier per unit
+     of that current rises from 61.01 to 61.08 Ω between 0.18 and 0.36 V with the LO running: the
+     quad's commutation expands by 0.11% over the swing at fast_cold, which takes about a fifth off the
+     channel's cubic term, and a static quad has no such term. The static two-tone run reads −54.79 dBc
+     there (−53.85 at tt), a further 1.2 dB (1.5 dB at tt) over its own DC curve, the same in windows
+     from 0.5 to 4.5 µs, so it is no settling; the filter's own products, added in phase, would be up
+     to 1.0 dB of it at fast_cold and 1.5 dB at tt.
 
-  Cause: the filter's OTAs lose loop gain and current at the tones, worst at slow_cold, and at the fast
-  corners the static-quad channel reads 1.7 to 1.9 dB worse than the model with tones at 0.4 and 0.6 MHz,
-  a difference between the quad held and the LO running that a sweep with the LO running cannot hold.
+  Cause: at the fast corners the running quad's conversion expands slightly with level while the quad
+  held static converts linearly, so the transistors' static-quad IM3, the row's reference, is worse than
+  the running channel that the model is fitted to; and the static two-tone adds products at 4 and 6 MHz
+  that a DC sweep cannot see, the filter's among them.
   The row stays in ``signoff/pending`` with these figures.
 
 Still open
-  At ff, 1.62 V and 125 C, a crossing outside the locked corners, ota2's PMOS cascodes reach −6.8 mV of
-  VDS − VDSAT and the doublet tails 41.8 mV at the ±400 mV instants (doc/crossed_corners.rst). Every row
-  holds there. No fix has been tried yet; it stands in signoff/pending.
+  At ff, 1.62 V and 125 C, a crossing outside the locked corners, ota2's PMOS cascodes reached −6.8 mV of
+  VDS − VDSAT and the doublet tails 41.8 mV at the ±400 mV instants (doc/crossed_corners.rst). With three
+  quarters of the OTAs' current from the reference core and the reference's amplifier they reached 49.8
+  and 47.6 mV (``signoff sim bench/crossed/crossed.toml headroom --corner ff_low_hot``, commit 1a2271e's
+  circuits); with the filter at 1.5 times its impedance, whose DC gain rose from 0.95 to 1.02 and widens
+  both swings, 37.7 and 40.1 mV (commit 7d6deda's circuits), under the 50 mV aim. Raising the cascodes'
+  bias would take the room from the OTAs' top devices. It stands in signoff/pending.

@@ -43,10 +43,11 @@ Choices, each from a recorded run
 ---------------------------------
 
 The filter's biquad is fitted to the magnitude of the ``.ac`` response up to the specified 12 MHz corner.
-A fit to the complex response had bent Q to fit the phase: the filter lags a biquad by 2.0 to 4.7 ns
-(``filter_excess_delay_ns``), the right-half-plane zero that each integrator's OTA makes with its
-capacitor, which a delay in front of the model would not change. The magnitude fit leaves under 0.11%
-over the band at every corner (``filter_fit_err_pct``).
+A fit to the complex response had bent Q to fit the phase: the filter lags a biquad by 1.9 to 3.8 ns
+(``filter_excess_delay_ns`` in the clean-clone run of commit 7d6deda; 2.0 to 4.7 ns before the filter's
+impedance was raised), the right-half-plane zero that each integrator's OTA makes with its capacitor,
+which a delay in front of the model would not change. The magnitude fit leaves under 0.09% over the band at every corner
+(``filter_fit_err_pct``, same run).
 
 The sweep's carrier is taken over LO cycles 1 to 20, not 1 to 100 as the gain and trim runs take it.
 The comparison was run on the tt model bench of commit ef8cd4d's circuit (``tclsh bench/model/run.tcl``
@@ -69,38 +70,39 @@ Agreement with the transistors
 ------------------------------
 
 The specification asks the model's IM3 to agree with the transistors' static-quad IM3 within 2 dB. In
-the clean-clone ``.ci/run`` of commit e42337b (the model bench at all five corners, doublet and quad
-extracted; the same figures as the bench runs made while building it) it does at tt and slow_hot only:
+the clean-clone ``.ci/run`` of commit 7d6deda (the model bench at all five corners, doublet and quad
+extracted) it does at tt, slow_cold and slow_hot:
 
 ===========  ===============  ================  ==========  ==================  ============
 corner       transistors      model             difference  filter alone        corner
 ===========  ===============  ================  ==========  ==================  ============
-tt           −54.15 dBc       −55.76 dBc        1.62 dB     −63.49 dBc          11.72 MHz
-slow_cold    −48.97           −51.92            2.95        −50.88              9.18
-slow_hot     −53.33           −53.68            0.36        −62.13              8.70
-fast_cold    −54.80           −57.54            2.74        −64.22              15.87
-fast_hot     −53.77           −55.95            2.17        −77.10              15.23
+tt           −53.83 dBc       −55.24 dBc        1.41 dB     −70.17 dBc          12.05 MHz
+slow_cold    −53.65           −51.75            1.90        −64.61              9.86
+slow_hot     −52.71           −53.11            0.40        −63.90              8.70
+fast_cold    −54.77           −57.41            2.64        −75.04              16.66
+fast_hot     −52.46           −54.91            2.46        −75.30              14.85
 ===========  ===============  ================  ==========  ==================  ============
 
-The model reads better than the transistors at every corner. Runs made to find where the difference
-comes from (by hand, with the same headers and netlists):
+Runs made to find where the difference comes from (by hand, with the same headers and netlists):
 
 - The sweep and its fit are not the cause (the table above). At fast_hot an ``.op`` sweep of the
-  static-quad channel in 2.5 mV steps, taken through the two tones point by point, gives −55.52 dBc;
-  the odd series fitted to 11 of its levels gives −55.51 dBc.
-- The filter's own IM3 at the doublet gates grows 14 dB from tones at 0.4 and 0.6 MHz to tones at 4 and
-  6 MHz at slow_cold (−65.5 to −50.9 dBc), where the constant-gm bias runs the OTAs at about half the
-  current of tt. The DC sweep cannot see this, and at slow_cold it is most of the difference. The row
-  ``filter_im3_margin`` holds the filter 10 dB under the model's IM3 and misses at four corners.
-- With tones at 0.4 and 0.6 MHz the static-quad transistors read −54.26 dBc at fast_hot and −55.63 dBc
-  at fast_cold, 1.3 and 0.3 dB worse than the static curve and 1.7 and 1.9 dB worse than the model: a
-  difference that is there already at low frequency, between the quad static and the LO running, and
-  that the model's sweep, taken with the LO running as the specification asks, does not hold.
+  static-quad channel in 2.5 mV steps, taken through the two tones point by point, gave −55.52 dBc and
+  the odd series fitted to 11 of its levels −55.51 dBc (commit e42337b's circuits).
+- The filter's own IM3 at the tones was most of the difference at slow_cold while its OTAs ran from the
+  constant-gm core alone (−50.9 dBc at slow_cold, 2.95 dB of difference). With three quarters of their
+  current from the reference core and the filter at 1.5 times its impedance it stands 10.8 to 20.4 dB
+  under the model's IM3 (row ``filter_im3_margin``).
+- At fast_cold (commit 0303433's circuits with the capacitors 22.72 µm long, hand runs in build copies)
+  the static-quad channel swept at DC in 10 mV steps gives −55.98 dBc through the two tones against the
+  model's −57.42: held static, the channel compresses more than with the LO running. The fold's output
+  current compresses alike in both (its ratio between 0.36 and 0.18 V is 1.98981 either way), while the
+  carrier per unit of that current rises from 61.01 to 61.08 Ω over the same levels with the LO running:
+  the quad's commutation expands by 0.11% over the swing, which takes about a fifth off the cubic term,
+  and a quad held static has no such term. The static two-tone run then reads a further 1.2 dB over its
+  own DC curve (−54.79 dBc), in windows from 0.5 to 4.5 µs alike; the filter's own products, added in
+  phase, could be up to 1.0 dB of that.
 
-Four attempts are recorded in the failure notes (model agreement). The fourth, an OTA bias three quarters
-from the reference core, brought the difference to 0.43 to 2.63 dB (missed at fast_cold and fast_hot) and
-the channel's worst IM3 from −48.6 to −51.7 dBc, but moved the filter's DC gain enough to push the DAC
-step and range rows out, and was reverted. The row stays in ``signoff/pending``.
+Six attempts are recorded in the failure notes (model agreement). The row stays in ``signoff/pending``.
 
 Filter corner
 -------------

@@ -12,8 +12,9 @@ production.
             ota, ota            │ PMOS loads    NMOS sinks          │ gates G
             (Tow-Thomas)        │ ^ load_cmfb senses Q              lo_buffer x2 <─ LOP, LON
                                 └─ offset_dac at D <─ TRIM[5:0], drive from a replica of both pairs
- bias: constant-gm core for the OTAs; reference core (PTAT pair + VBE copy, I ≈ V_BG / R) for the doublet,
-       load_cmfb and offset_dac; VCMF = lvt VGS replica + 0.38 V (also on pin VCM); VCMQ = 2/9 VDD
+ bias: reference core (PTAT pair held by an amplifier + VBE copy, I ≈ V_BG / R) for the doublet, load_cmfb,
+       offset_dac and three quarters of the OTAs; constant-gm core for the OTAs' last quarter;
+       VCMF = lvt VGS replica + 0.38 V (also on pin VCM); VCMQ = 2/9 VDD
 ```
 
 The doublet is the design's technique: two nfet_01v8_lvt pairs in a 1:4 width ratio with opposite built-in
@@ -24,75 +25,80 @@ The doublet's tails, fold sinks, the load CM amplifier and the DAC take their cu
 core whose current is a bandgap voltage over res_high_po. The signal current is the input voltage over the
 same poly, so the fold sinks keep the same share of headroom over the signal peaks at every corner, and the
 DAC's replica is driven by that current through a resistor of its own, so its input-referred step is a poly
-ratio times a bandgap voltage. The filter's OTAs stay on a constant-gm core, which holds their gm, and so the
-filter's response and loop margins, over process and temperature.
+ratio times a bandgap voltage. The filter's OTAs take three quarters of their current from the same
+reference and a quarter from a constant-gm core, which keeps their current, and so their linear range, at
+the cold corners, and the filter runs at an impedance level that leaves each OTA a loop gain of its own.
 
 The doublet and the mixer quad are drawn in Magic (`layout/`) and every channel row is simulated with their
 extracted netlists (capacitance only); the filter, bias, load CM amplifier, DAC and LO buffers stay schematic.
 
 ## Results
 
-Every figure below comes from the whole sign-off of a clean clone, `bash .ci/run` on commit 7286e11 of
+Every figure below comes from the whole sign-off of a clean clone, `bash .ci/run` on commit 7d6deda of
 2026-12-20 with an empty HOME (`make check`: `signoff run signoff/core.toml`, then `signoff run
 signoff/dumtanh.toml`), which is also the run behind doc/datasheet.rst (`make datasheet`, with the table at
-every corner and the plots). Every channel row simulates the doublet and the quad from their extracted
-layouts (capacitance only) and the filter, bias, load CM amplifier, DAC and LO buffers as schematic; signoff
-labels such a partly drawn channel "on the schematic". The model rows come from the behavioural model fitted
-at each corner to that channel (doc/model.rst). "Worst" is the worst corner or die; rows marked own are the
-project's, in `signoff/dumtanh.toml`.
+every corner and the plots). Later commits change documents only. Every channel row simulates the doublet
+and the quad from their extracted layouts (capacitance only) and the filter, bias, load CM amplifier, DAC
+and LO buffers as schematic; signoff labels such a partly drawn channel "on the schematic". The model rows
+come from the behavioural model fitted at each corner to that channel (doc/model.rst). "Worst" is the
+worst corner or die; rows marked own are the project's, in `signoff/dumtanh.toml`.
 
 | row | limit | tt | worst | where | netlist |
 |---|---|---|---|---|---|
-| conversion gain, typical | ≥ −15 dB | −10.17 | −10.17 | tt | extracted core |
-| conversion gain | ≥ −15 dB | −10.17 | −12.42 | slow_hot | extracted core |
-| baseband IM3, worst of codes 0, 32, 63 | ≤ −45 dBc | −53.82 | −48.58 | slow_cold | extracted core |
-| baseband IM3 on the five mismatch dies at slow_cold (own row) | ≤ −45 dBc |  | −47.26 | slow_cold sample 1 | extracted core |
-| carrier leakage after trim, 15 dies | ≥ 40 dB | 51.64 to 64.59 | 51.64 | tt sample 2 | extracted core |
-| carrier leakage, code held over V and T, 15 dies | ≥ 33 dB | 48.72 to 57.74 | 48.12 | slow_hot sample 2 | extracted core |
-| carrier leakage before trim, 15 dies | printed | 35.4 to 64.59 | 35.27 to 64.59 | slow_hot sample 1, tt sample 4 | extracted core |
-| 25 mV edge die, after trim (own row) | ≥ 40 dB | 52.9 | 52.9 | tt | extracted core |
-| 25 mV edge die, code held (own row) | ≥ 33 dB | 45.07 | 45.07 | tt | extracted core |
-| DAC step, input-referred (own row) | 0.855 to 1.045 mV | 0.9977 | 0.9603 to 1.032 | slow_cold, fast_cold | extracted core |
-| DAC range, input-referred (own row) | ≥ 60 mV | 62.86 | 60.5 | slow_cold | extracted core |
-| DAC step from the trim fit, 15 dies | printed | 0.9779 to 1.048 | 0.969 to 1.057 | slow_hot sample 3, fast_hot sample 5 | extracted core |
-| input noise at 1 MHz, 125 C, worst code | ≤ 30 nV/√Hz | 24.73 | 26.51 | slow_hot temp=125 | extracted core |
-| quad's share of the noise (estimate) | printed | 0.073 | 0.098 | slow_hot temp=125 | extracted core |
-| filter loop phase margin | ≥ 55° | 65.94 | 63.68 | fast_hot | extracted core |
-| filter OTA CM loop phase margin | ≥ 45° | 67.73 | 60.69 | fast_cold | extracted core |
-| transconductor CM loop phase margin | ≥ 45° | 65.98 | 64 | fast_cold | extracted core |
-| filter CM error, LO running | ≤ 50 mV | 10.39 | 13.73 | slow_hot | extracted core |
-| transconductor CM error, LO running | ≤ 50 mV | 3.414 | 6.326 | slow_hot | extracted core |
-| start-up settling (ramp, and both cores released from zero) | ≤ 20 µs | 8.295 | 12.43 | slow_cold | extracted core |
-| supply power | ≤ 36 mW | 34.5 | 34.5 | tt | extracted core |
-| both switch pairs off, share of the LO cycle (own row) | ≤ 10 % | 0 | 7.829 | slow_cold | extracted core |
-| model IM3 against the transistors' static-quad IM3 | ≤ 2 dB | 1.614 | 2.945 | slow_cold | model, fitted to the extracted core |
-| ACPR, 16-QAM multisine at 3 dB back-off (stretch) | ≤ −40 dBc | −65.11 | −61.04 | slow_cold | model, fitted to the extracted core |
-| filter's −3 dB corner, fitted biquad (own row) | 8.49 to 17.05 MHz | 11.72 | 8.696 to 15.87 | slow_hot, fast_cold | schematic filter in the channel |
-| filter's own IM3 under the model's (own row) | ≥ 10 dB | 7.729 | −1.039 | slow_cold | extracted core and model |
+| conversion gain, typical | ≥ −15 dB | −9.71 | −9.71 | tt | extracted core |
+| conversion gain | ≥ −15 dB | −9.71 | −12.09 | slow_hot | extracted core |
+| baseband IM3, worst of codes 0, 32, 63 | ≤ −45 dBc | −53.33 | −51.39 | slow_hot | extracted core |
+| baseband IM3 on the five mismatch dies at slow_cold (own row) | ≤ −45 dBc |  | −52.81 | slow_cold sample 2 | extracted core |
+| carrier leakage after trim, 15 dies | ≥ 40 dB | 52.17 to 78.25 | 51.98 | fast_hot sample 3 | extracted core |
+| carrier leakage, code held over V and T, 15 dies | ≥ 33 dB | 51.76 to 70.73 | 51.6 | slow_hot sample 3 | extracted core |
+| carrier leakage before trim, 15 dies | printed | 44.76 to 52.17 | 44.68 to 52.22 | fast_hot sample 4, slow_hot sample 3 | extracted core |
+| 25 mV edge die, after trim (own row) | ≥ 40 dB | 52.17 | 52.17 | tt | extracted core |
+| 25 mV edge die, code held (own row) | ≥ 33 dB | 47.31 | 47.31 | tt | extracted core |
+| DAC step, input-referred (own row) | 0.855 to 1.045 mV | 0.9993 | 0.9747 to 1.020 | slow_hot, fast_cold | extracted core |
+| DAC range, input-referred (own row) | ≥ 60 mV | 62.96 | 61.41 | slow_hot | extracted core |
+| DAC step from the trim fit, 15 dies | printed | 1.002 to 1.047 | 0.9916 to 1.054 | slow_hot sample 1, fast_hot sample 4 | extracted core |
+| input noise at 1 MHz, 125 C, worst code | ≤ 30 nV/√Hz | 26.54 | 28.21 | slow_hot temp=125 | extracted core |
+| quad's share of the noise (estimate) | printed | 0.07 | 0.094 | slow_hot temp=125 | extracted core |
+| filter loop phase margin | ≥ 55° | 64.65 | 60.04 | slow_cold | extracted core |
+| filter OTA CM loop phase margin | ≥ 45° | 60.34 | 53.31 | fast_cold | extracted core |
+| transconductor CM loop phase margin | ≥ 45° | 65.99 | 64.01 | fast_cold | extracted core |
+| filter CM error, LO running | ≤ 50 mV | 10.97 | 17.47 | slow_cold | extracted core |
+| transconductor CM error, LO running | ≤ 50 mV | 3.717 | 6.657 | slow_cold | extracted core |
+| start-up settling (ramp, and both cores released from zero) | ≤ 20 µs | 7.904 | 9.298 | slow_hot | extracted core |
+| supply power | ≤ 36 mW | 34.52 | 34.52 | tt | extracted core |
+| both switch pairs off, share of the LO cycle (own row) | ≤ 10 % | 0 | 8.014 | slow_cold | extracted core |
+| model IM3 against the transistors' static-quad IM3 | ≤ 2 dB | 1.411 | 2.635 | fast_cold | model, fitted to the extracted core |
+| ACPR, 16-QAM multisine at 3 dB back-off (stretch) | ≤ −40 dBc | −64.77 | −61.21 | slow_cold | model, fitted to the extracted core |
+| filter's −3 dB corner, fitted biquad (own row) | 8.49 to 17.05 MHz | 12.05 | 8.696 to 16.66 | slow_hot, fast_cold | schematic filter in the channel |
+| filter's own IM3 under the model's (own row) | ≥ 10 dB | 14.93 | 10.78 | slow_hot | extracted core and model |
 
-Two rows miss and stand in `signoff/pending`: the model's IM3 agrees with the transistors within 2 dB at
-tt and slow_hot only (2.95 dB at slow_cold, 2.74 at fast_cold, 2.17 at fast_hot), and the filter's own IM3
-at the tones is not 10 dB under the model's at four corners (1.0 dB over it at slow_cold). Four attempts
-at the first are in doc/failures.rst (model agreement); one of them, an OTA bias three quarters from the
-reference core, took the channel's worst IM3 from −48.6 to −51.7 dBc but pushed the DAC step and range rows
-out and was reverted. The mismatch dies are not the dies of the earlier landing: redrawing the schematics
-changed the order of the devices in the netlists, and with it each device's draw for a given seed.
+One row misses and stands in `signoff/pending`: the model's IM3 agrees with the transistors within 2 dB
+at three corners (2.64 dB at fast_cold, 2.46 at fast_hot). Six attempts are in doc/failures.rst (model
+agreement). At the fast corners the fold's current compresses alike with the quad held static and with the
+LO running, but the running quad's conversion expands slightly with level, so the static-quad IM3 that the
+row compares against reads worse than the running channel that the model is fitted to. This landing took
+three quarters of the OTAs' current from the reference core, gave the reference's PTAT pair an amplifier
+(its current had read 12% low at slow_cold), ran the filter at 1.5 times its impedance and re-centred the
+DAC's step; the worst IM3 went from −48.6 to −51.4 dBc and the filter's own IM3 from 1.0 dB over the
+model's to at least 10.8 dB under it. The mismatch dies are not the dies of the earlier landing: the
+reference's new devices changed the order of the devices in the netlists, and with it each device's draw
+for a given seed; their raw offsets at tt run from −1.14 to −0.50 mV, against −3.37 to +2.46 mV before.
 
 The quad's noise share is an estimate: the static
 quad's on-switch share from `.noise` times √2 for the two switch pairs that take turns, since ngspice has
 no periodic noise analysis. The 100 Ω load's own noise is left out of the noise row and printed apart as
 `load_nv`.
 
-The sign-off simulates 2,412,854 transient time points (bench/cputime.tcl at the end of `make check`),
-41% of the 5.9 million counted at the first landing: 1.98 million in the 15 trim dies and the three edge
-dies, 161,045 in the model bench at its five corners. The clean-clone run took 46 minutes of wall time on
-this 8-core machine with a `make typ` run beside it; its ngspice runs add up to 201 minutes of elapsed
-time, the model bench's 12 of them, plus the core's sign-off and 5.5 minutes for the two channel
-faults' reruns. Spread over two cores that work comes to about 100 to 110 minutes, inside
-CI's 120 minutes on a quiet machine but not on a loaded one; the trim dies are 82% of the time points. The maximum step of the carrier runs is 4 ps and that of the IM3 runs 0.4 ns, each chosen
-by a recorded comparison (doc/reltol.rst). The 4 ps comparison was made on the schematic of an earlier
-state of this design (the LO buffers of this landing, 12 µm switches, the doublet before its last resize)
-and was not repeated on the extracted core.
+The sign-off simulates 2,000,774 transient time points (bench/cputime.tcl at the end of `make check`),
+34% of the 5.9 million counted at the first landing: 1.58 million in the 15 trim dies and the three edge
+dies (79%), 161,045 in the model bench at its five corners. The clean-clone run took 48 minutes of wall
+time on this 8-core machine with a few hand runs beside it; `time` gives 231 minutes of user CPU for the
+whole `.ci/run` (netlists, layout, Verilator, tests and both sign-offs). Spread over two cores that is
+about 115 minutes, at the edge of CI's 120, and a loaded machine does not fit it. The maximum step of the
+carrier runs is 8 ps and that of the IM3 runs 0.4 ns, each chosen by a recorded comparison
+(doc/reltol.rst); the step comparison of 1, 2, 4 and 8 ps was rerun on the channel with the extracted core
+and the reference's amplifier, and 8 ps moved no figure by more than 0.008 dB while cutting the trim runs'
+time points by 19%.
 
 Figures of the project's own that no row holds: the headroom table (doc/headroom.rst, `make headroom` on
 the extracted core) keeps every stacked device at least 53 mV from saturation at the ±400 mV instants at
@@ -162,8 +168,8 @@ make typ      # every bench at the typical corner with its figures; names the be
 make check    # netlists and layouts from source, the Tcl tests, then signoff run on signoff/core.toml and signoff/dumtanh.toml
 ```
 
-`make typ` exits 1 at present: it names the model bench, whose row `filter_im3_margin` misses at tt
-and stands in `signoff/pending`. `make check` prints the CPU seconds and the transient time points of every bench at its end
+`make typ` exits 0 when every bench ran and met its rows at tt, as it does at present (the one row in
+`signoff/pending` misses at fast_cold and fast_hot only). `make check` prints the CPU seconds and the transient time points of every bench at its end
 (bench/cputime.tcl). `make layout` draws the core into `build/layout/`. `make corners`, `make trim CORNER=c
 DIE=n` (n mismatch dies; 0 gives one die without mismatch), `make headroom`, `make reltol` and `make
 timestep` run the longer sweeps and comparisons; the headroom bench feeds no row, so `signoff run` leaves
