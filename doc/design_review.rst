@@ -137,8 +137,10 @@ Severity is that of the failing case had the plan been built unchanged.
      - moderate
      - The OTA tops, cascodes and sinks are in the headroom table. VCMF is now one lvt VGS plus 0.38 V of
        the reference current times poly, the OTA cascodes have a wide-swing bias and the doublet tails are
-       wider: every device keeps at least 53 mV at every corner on the extracted core. At the crossing
-       ff, 1.62 V and 125 C ota2's cascodes still reach −6.8 mV (signoff/pending, crossed_headroom).
+       wider: every device kept at least 53 mV at every corner on the extracted core. With the filter at
+       1.5 times its impedance and a DC gain of 1.02 the least is 47.3 mV (a doublet tail at slow_hot), and
+       at the crossing ff, 1.62 V and 125 C ota2's cascodes reach 37.7 mV and the tails 40.1 mV
+       (signoff/pending, crossed_headroom).
      - ``make headroom``
    * - L1
      - The DAC replica was driven by a tap on a string from VCMF, which followed the constant-gm current:

@@ -291,6 +291,13 @@ Filter distortion at cold: the OTA bias, the DAC rows and the impedance level
   loop gain, which moved the input-referred DAC step 5.5% low; RDD, the replica's drive resistor, is 43.95
   µm long in place of 41.25, and the ``dac`` bench reads 0.975 to 1.020 mV.
 
+  That higher DC gain widens the doublet's swing at the ±400 mV instants: ``make headroom`` gives the
+  doublet tail 47.3 mV at slow_hot, under the 50 mV aim. Tried: RI 13.39 µm long for a DC gain of 0.97 at
+  tt, with RDD at 41.64 µm (``dac`` 0.979 to 1.024 mV). The worst IM3 improved by about 1 dB, but ``noise``
+  at slow_hot rose from 28.21 to 29.52 nV/√Hz and the model's agreement at slow_cold from 1.90 to 2.01 dB
+  (model bench at the five corners in build copies), so RI went back to 12.65 µm. Its headroom run was
+  stopped before it finished and gave no figure.
+
 Model agreement
   ``model_im3_agreement`` missed at slow_cold (2.95 dB), fast_cold (2.74) and fast_hot (2.17) in the
   model bench runs at every corner (doc/model.rst). Attempts:

@@ -101,10 +101,11 @@ and the reference's amplifier, and 8 ps moved no figure by more than 0.008 dB wh
 time points by 19%.
 
 Figures of the project's own that no row holds: the headroom table (doc/headroom.rst, `make headroom` on
-the extracted core) keeps every stacked device at least 53 mV from saturation at the ±400 mV instants at
-every corner, and the crossings of the specification's ranges outside the locked corners are in
-doc/crossed_corners.rst. At ff, 1.62 V and 125 C ota2's cascodes reach −6.8 mV there, which stands open in
-`signoff/pending`.
+the extracted core) keeps every stacked device at least 47.3 mV from saturation at the ±400 mV instants at
+every corner; the least, a doublet tail at slow_hot, is under the 50 mV aim since the filter's DC gain rose
+to 1.02 with its impedance (doc/failures.rst). The crossings of the specification's ranges outside the
+locked corners are in doc/crossed_corners.rst. At ff, 1.62 V and 125 C ota2's cascodes reach 37.7 mV and
+the doublet tails 40.1 mV there, which stands open in `signoff/pending`.
 
 ## Behavioural model
 
