@@ -175,8 +175,9 @@ Severity is that of the failing case had the plan been built unchanged.
        about time-step error, and the trim dies took 94% of about 250 CPU-minutes.
      - serious
      - 1, 2 and 4 ps compared on one tt die and the gain bench: no figure moved more than 0.002 dB, and the
-       runs use 4 ps. The decks also ran their transient twice (batch mode without ``quit``); they no
-       longer do.
+       runs used 4 ps. Rerun with 8 ps added on the extracted core: 0.008 dB at most, and the runs use 8 ps
+       (19% fewer trim time points). The decks also ran their transient twice (batch mode without
+       ``quit``); they no longer do.
      - ``make timestep`` (doc/reltol.rst); ``make check`` prints the time points of every bench
    * - L5
      - Fold current at cold, VCMF headroom, the DAC step and power (17 to 57 mW) all followed one

@@ -37,7 +37,9 @@ extracted netlists (capacitance only); the filter, bias, load CM amplifier, DAC 
 Every figure below comes from the whole sign-off of a clean clone, `bash .ci/run` on commit 7d6deda of
 2026-12-20 with an empty HOME (`make check`: `signoff run signoff/core.toml`, then `signoff run
 signoff/dumtanh.toml`), which is also the run behind doc/datasheet.rst (`make datasheet`, with the table at
-every corner and the plots). Later commits change documents only. Every channel row simulates the doublet
+every corner and the plots). Later commits change documents only; the clean-clone run of f7acc1d gave
+the same figures within one unit of the last digit shown (conversion gain at tt −9.711 against −9.710 dB,
+agreement at tt 1.412 against 1.411 dB). Every channel row simulates the doublet
 and the quad from their extracted layouts (capacitance only) and the filter, bias, load CM amplifier, DAC
 and LO buffers as schematic; signoff labels such a partly drawn channel "on the schematic". The model rows
 come from the behavioural model fitted at each corner to that channel (doc/model.rst). "Worst" is the
