@@ -350,15 +350,105 @@ proc merged_netlist {cell {names {}}} {
     ext2spice scale off
     ext2spice cthresh 0
     ext2spice subcircuit top on
+    ext2spice merge none
+    ext2spice -o ${cell}_fingers.spice
     ext2spice merge aggressive
     ext2spice -o ${cell}_flat.spice
+    set f [open ${cell}_fingers.spice]
+    set fingers [read $f]
+    close $f
     set f [open ${cell}_flat.spice]
     set text [string map [list "${cell}_flat " "$cell "] [read $f]]
     close $f
+    # Magic's merge keeps one finger's areas, whatever the others have
+    set text [finger_sums $text $fingers]
     if {[llength $names]} { set text [schematic_names $text $names] }
     set f [open $cell.spice w]
     puts -nonewline $f $text
     close $f
+}
+
+# a number as ext2spice writes it, with its scale suffix
+proc spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> value suffix]} {
+        error "not a number: $text"
+    }
+    if {$suffix eq ""} { return [expr {double($value)}] }
+    return [expr {$value * [dict get $scales [string tolower $suffix]]}]
+}
+
+# a MOS line of an extracted netlist as {d g s b}, model and parameters by
+# lower-case name; any other line gives an empty list
+proc mos_line {line} {
+    set words [regexp -all -inline {\S+} $line]
+    if {![string match X* [lindex $words 0]]} { return {} }
+    set m [lsearch -glob $words *__*]
+    if {$m != 5 || ![string match *fet* [lindex $words $m]]} { return {} }
+    set params {}
+    foreach word [lrange $words 6 end] {
+        if {![regexp {^([^=]+)=(.+)$} $word -> key value]} { error "no parameter: $word in $line" }
+        dict set params [string tolower $key] $value
+    }
+    foreach key {ad as pd ps w l} {
+        if {![dict exists $params $key]} { error "no $key in $line" }
+    }
+    return [list [lrange $words 1 4] [lindex $words 5] $params]
+}
+
+# merged device or finger: model, length, gate, bulk and both channel nets;
+# its terminals by net, or by side where both are one net
+proc mos_key {nodes model params} {
+    lassign $nodes d g s b
+    set key [list $model [spice_number [dict get $params l]] $g $b [lsort [list $d $s]]]
+    if {$d eq $s} { return [list $key {drain source}] }
+    return [list $key [list $d $s]]
+}
+
+# Each merged MOS device's ad, as, pd and ps become the sums over its fingers
+# in the unmerged extraction, divided by its m: ngspice passes m on to the
+# model, which multiplies them again.
+proc finger_sums {merged fingers} {
+    foreach line [split $fingers \n] {
+        set mos [mos_line $line]
+        if {$mos eq ""} continue
+        lassign $mos nodes model params
+        lassign [mos_key $nodes $model $params] key sides
+        if {![info exists width($key)]} {
+            set width($key) 0.0
+            foreach side $sides { set sum($key,$side,a) 0.0; set sum($key,$side,p) 0.0 }
+        }
+        set width($key) [expr {$width($key) + [spice_number [dict get $params w]]}]
+        foreach side $sides area {ad as} perimeter {pd ps} {
+            set sum($key,$side,a) [expr {$sum($key,$side,a) + [spice_number [dict get $params $area]]}]
+            set sum($key,$side,p) [expr {$sum($key,$side,p) + [spice_number [dict get $params $perimeter]]}]
+        }
+    }
+    set out {}
+    foreach line [split $merged \n] {
+        set mos [mos_line $line]
+        if {$mos eq ""} { lappend out $line; continue }
+        lassign $mos nodes model params
+        lassign [mos_key $nodes $model $params] key sides
+        if {![info exists width($key)]} { error "no fingers for $line" }
+        if {[info exists done($key)]} { error "second merged device for $line" }
+        set done($key) 1
+        set count 1.0
+        if {[dict exists $params m]} { set count [spice_number [dict get $params m]] }
+        set total [expr {[spice_number [dict get $params w]] * $count}]
+        if {abs($total - $width($key)) > 1e-6 * $width($key)} {
+            error "fingers $width($key) wide for $total in $line"
+        }
+        foreach side $sides area {ad as} perimeter {pd ps} {
+            set line [regsub -nocase " $area=\\S+" $line " $area=[format %.7g [expr {$sum($key,$side,a) / $count}]]"]
+            set line [regsub -nocase " $perimeter=\\S+" $line " $perimeter=[format %.7g [expr {$sum($key,$side,p) / $count}]]"]
+        }
+        lappend out $line
+    }
+    foreach key [array names width] {
+        if {![info exists done($key)]} { error "no merged device for fingers $key" }
+    }
+    return [join $out \n]
 }
 
 proc schematic_names {text names} {
