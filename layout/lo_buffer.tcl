@@ -1,0 +1,234 @@
+# lo_buffer: the two inverter chains of build/xschem/lo_buffer.spice, LON to GP
+# above the axis and LOP to GN its mirror image below, so that GP and GN see
+# the same wires and junctions. Stages run left to right, each a column of an
+# nfet beside the axis and a pfet above it; VSS on the axis, VDD at the top and
+# bottom edges, joined by a metal3 strap at the left. Gates meet on a metal1
+# column at each stage's left, outputs on a metal2 strap across the stage and a
+# metal2 link to the next stage; GP and GN leave on metal2 at the right edge,
+# the quad's side. Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lo_buffer.tcl
+# It writes build/layout/lo_buffer.gds and lo_buffer.spice, the extraction
+# with the devices under their schematic names.
+
+source layout/draw.tcl
+set port_order {LOP LON GP GN VDD VSS}
+
+# devices of the schematic netlist: name -> {model D G S B W L nf}
+proc netlist_devices {file} {
+    set f [open $file]
+    set text [string map {"\n+" " "} [read $f]]
+    close $f
+    set devices [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![regexp {^X(M\S+)} [lindex $words 0] -> name]} continue
+        lassign [lrange $words 1 5] d g s b model
+        if {![string match *fet* $model]} continue
+        foreach key {W L nf} {
+            if {![regexp "(?:^| )$key=(\[0-9.e+-\]+)" $line -> value($key)]} { error "$name: no $key" }
+        }
+        dict set devices $name [list $model $d $g $s $b $value(W) $value(L) $value(nf)]
+    }
+    return $devices
+}
+
+# stages from an input to an output port: one pfet and one nfet on each gate net
+proc chain {devices input output} {
+    set stages {}
+    set net $input
+    while {$net ne $output} {
+        set p ""; set n ""
+        dict for {name dev} $devices {
+            if {[lindex $dev 2] ne $net} continue
+            if {[string match *pfet* [lindex $dev 0]]} { lappend p $name } else { lappend n $name }
+        }
+        if {[llength $p] != 1 || [llength $n] != 1} { error "net $net: pfets {$p} nfets {$n}, expected one each" }
+        set out [lindex [dict get $devices $p] 1]
+        if {[lindex [dict get $devices $n] 1] ne $out} { error "$p and $n drive different nets" }
+        lappend stages [list $p $n]
+        set net $out
+        if {[llength $stages] > 20} { error "no path from $input to $output" }
+    }
+    return $stages
+}
+
+set devices [netlist_devices build/xschem/lo_buffer.spice]
+set upper [chain $devices LON GP]
+set lower [chain $devices LOP GN]
+foreach a $upper b $lower {
+    foreach x $a y $b {
+        if {[lrange [dict get $devices $x] 5 7] ne [lrange [dict get $devices $y] 5 7]} {
+            error "$x and $y differ in size: the chains must be twins"
+        }
+    }
+}
+
+file mkdir build/layout
+cd build/layout
+snap internal
+
+# one unit per stage and type, fingers strapped
+set i 0
+foreach stage $upper {
+    incr i
+    foreach name $stage {
+        lassign [dict get $devices $name] model - - - - w l nf
+        set kind [expr {[string match *pfet* $model] ? "p" : "n"}]
+        set unit($i,$kind) [mos_unit lo_buffer_${kind}$i $model [expr {double($w) / $nf}] $l $nf]
+    }
+}
+set stages $i
+
+# mirror about y = 0: each rectangle painted above and below
+proc twin {layer x1 y1 x2 y2} {
+    paint_box $layer $x1 $y1 $x2 $y2
+    paint_box $layer $x1 [expr {-$y2}] $x2 [expr {-$y1}]
+}
+proc via1_at {x y} {
+    twin via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    twin metal1 [expr {$x - 30}] [expr {$y - 32}] [expr {$x + 30}] [expr {$y + 32}]
+    twin metal2 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+}
+
+# rows: nfet rings 0.5 um apart on the axis, pfets a 1.5 um gap above the nfets
+set axis 50
+set gap 300
+set ntop -1e9
+for {set k 1} {$k <= $stages} {incr k} {
+    lassign [dict get $unit($k,n) bbox] - by1 - by2
+    set yn($k) [expr {$axis - $by1}]
+    set ntop [expr {max($ntop, $yn($k) + $by2)}]
+}
+# pfets turned over (source and ring at the top), their tops in line
+set height 0
+for {set k 1} {$k <= $stages} {incr k} {
+    lassign [dict get $unit($k,p) bbox] - by1 - by2
+    set height [expr {max($height, $by2 - $by1)}]
+}
+set ptop [expr {$ntop + $gap + $height}]
+for {set k 1} {$k <= $stages} {incr k} {
+    set yp($k) [expr {$ptop + [lindex [dict get $unit($k,p) bbox] 1]}]
+}
+set ylink [expr {$ntop + $gap / 2}]
+
+cellname create lo_buffer
+load lo_buffer
+box values 0 0 0 0
+set x 0
+set wells {}
+for {set k 1} {$k <= $stages} {incr k} {
+    lassign [lindex $upper [expr {$k - 1}]] pname nname
+    lassign [lindex $lower [expr {$k - 1}]] pmirror nmirror
+    set xs($k) $x
+    set width 0
+    foreach kind {n p} {
+        lassign [dict get $unit($k,$kind) bbox] bx1 - bx2
+        set xo($k,$kind) [expr {$x - $bx1}]
+        set width [expr {max($width, $bx2 - $bx1)}]
+    }
+    getcell lo_buffer_n$k child 0 0 parent $xo($k,n) $yn($k)
+    identify $nname
+    getcell lo_buffer_n$k v child 0 0 parent $xo($k,n) [expr {-$yn($k)}]
+    identify $nmirror
+    getcell lo_buffer_p$k v child 0 0 parent $xo($k,p) $yp($k)
+    identify $pname
+    getcell lo_buffer_p$k child 0 0 parent $xo($k,p) [expr {-$yp($k)}]
+    identify $pmirror
+    lassign [dict get $unit($k,p) bbox] bx1 by1 bx2 by2
+    lappend wells [list [expr {$xo($k,p) + $bx1 + 120}] [expr {$yp($k) - $by2}] [expr {$xo($k,p) + $bx2}] [expr {$yp($k) - $by1}]]
+    set x [expr {$x + $width + 200}]
+}
+set xright [expr {$x - 200 + 300}]
+set xleft -500
+lassign [bbox_of $wells] wx1 wy1 wx2 wy2
+twin nwell $wx1 $wy1 $wx2 $wy2
+
+# supplies: metal2 over each ring's metal side, stubs from the sources
+set vss_hi 0
+set vdd_lo 1e9
+set vdd_hi 0
+for {set k 1} {$k <= $stages} {incr k} {
+    foreach kind {n p} {
+        set u $unit($k,$kind)
+        lassign [dict get $u ring] rx1 ry1 rx2 ry2
+        lassign [dict get $u source] sx1 sy1 sx2 sy2
+        set x0 $xo($k,$kind)
+        # nfet as drawn, pfet turned over
+        if {$kind eq "n"} { set s 1; set y0 $yn($k) } else { set s -1; set y0 $yp($k) }
+        set r1 [expr {$y0 + $s * ($ry1 - 9)}]
+        set r2 [expr {$y0 + $s * ($ry2 + 9)}]
+        twin metal1 [expr {$x0 + $rx1 + 50}] $r1 [expr {$x0 + $rx2 - 50}] $r2
+        twin via1 [expr {$x0 + $rx1 + 56}] [expr {$y0 + $s * ($ry1 - 3)}] [expr {$x0 + $rx2 - 56}] [expr {$y0 + $s * ($ry2 + 3)}]
+        set i 0
+        foreach sx [dict get $u strips] {
+            if {$i % 2 == 0} {
+                twin metal2 [expr {$x0 + $sx - 26}] [expr {$y0 + $s * $sy2}] [expr {$x0 + $sx + 26}] [expr {$y0 + $s * ($ry1 - 9)}]
+            }
+            incr i
+        }
+        if {$kind eq "n"} {
+            set vss_hi [expr {max($vss_hi, $r2)}]
+        } else {
+            set vdd_lo [expr {min($vdd_lo, $r2)}]
+            set vdd_hi [expr {max($vdd_hi, $r1)}]
+        }
+    }
+}
+twin metal2 $xleft 0 $xright $vss_hi
+# the VDD rails run 0.3 um past the rings, room for the vias at the left
+set vdd_hi [expr {$vdd_hi + 60}]
+twin metal2 $xleft $vdd_lo $xright $vdd_hi
+port_label VSS metal2 $xleft 0 [expr {$xleft + 200}] $vss_hi
+port_label VDD metal2 $xleft $vdd_lo [expr {$xleft + 200}] $vdd_hi
+# VDD above and below joined at the left
+set xv [expr {$xleft + 150}]
+paint_box metal3 [expr {$xv - 100}] [expr {-$vdd_hi}] [expr {$xv + 100}] $vdd_hi
+twin via2 [expr {$xv - 80}] [expr {$vdd_lo + 10}] [expr {$xv + 80}] [expr {$vdd_hi - 10}]
+
+# gates and outputs
+for {set k 1} {$k <= $stages} {incr k} {
+    set n $unit($k,n); set p $unit($k,p)
+    set xc [expr {$xs($k) + 30}]
+    # gate columns joined across the gap
+    twin metal1 $xs($k) [expr {$yn($k) + [lindex [dict get $n gate] 1]}] [expr {$xs($k) + 60}] [expr {$yp($k) - [lindex [dict get $p gate] 1]}]
+    via1_at $xc $ylink
+    if {$k == 1} {
+        twin metal2 $xleft [expr {$ylink - 40}] $xc [expr {$ylink + 40}]
+        port_label LON metal2 $xleft [expr {$ylink - 40}] [expr {$xleft + 80}] [expr {$ylink + 40}]
+        port_label LOP metal2 $xleft [expr {-$ylink - 40}] [expr {$xleft + 80}] [expr {-$ylink + 40}]
+    }
+    # output strap from the nfet's drains to the pfet's
+    lassign [dict get $n drain] ndx1 ndy1 ndx2 ndy2
+    lassign [dict get $p drain] pdx1 pdy1 pdx2 pdy2
+    set ox1 [expr {max($xo($k,n) + $ndx1, $xo($k,p) + $pdx1)}]
+    set ox2 [expr {$ox1 + 100}]
+    twin metal2 $ox1 [expr {$yn($k) + $ndy1}] $ox2 [expr {$yp($k) - $pdy1}]
+    # on to the next stage's gates, or to the port
+    set xend [expr {$k < $stages ? $xs([expr {$k + 1}]) + 30 : $xright}]
+    twin metal2 $ox1 [expr {$ylink - 40}] $xend [expr {$ylink + 40}]
+    if {$k < $stages} {
+        # inner nets under the schematic's names
+        foreach chain [list $upper $lower] sign {1 -1} {
+            set net [lindex [dict get $devices [lindex $chain [expr {$k - 1}] 0]] 1]
+            box values [expr {$ox1 + 150}] [expr {$sign * $ylink - 40}] [expr {$ox1 + 230}] [expr {$sign * $ylink + 40}]
+            label $net c metal2
+        }
+    }
+}
+port_label GP metal2 [expr {$xright - 80}] [expr {$ylink - 40}] $xright [expr {$ylink + 40}]
+port_label GN metal2 [expr {$xright - 80}] [expr {-$ylink - 40}] $xright [expr {-$ylink + 40}]
+
+save lo_buffer
+select top cell
+lassign [box size] bw bh
+set sizes {}
+foreach stage $upper {
+    lappend sizes [join [lmap name $stage {lassign [dict get $devices $name] - - - - - w l nf; format %s/%s/%s $w $l $nf}] " "]
+}
+puts [format "lo_buffer: %d stages (W/L/nf %s), %.2f x %.2f um" $stages [join $sizes ", "] [expr {$bw * 0.005}] [expr {$bh * 0.005}]]
+gds write lo_buffer.gds
+set names {}
+dict for {name dev} $devices { lappend names $name [lindex $dev 0] [lrange $dev 1 4] }
+merged_netlist lo_buffer $names
+if {[info exists env(LAYOUT_CHECK)]} { flat_check lo_buffer }
+quit -noprompt
