@@ -58,6 +58,28 @@ proc break_elements {instance tag load driven} {
         "ibi_$name 0 j_$name dc 0 ac 0"]
 }
 
+# break `net` at the devices named in `devices` that drive it: they drive NET_TAG, the rest keeps NET
+proc break_drains {lines devices net tag} {
+    upvar breaks breaks
+    set driven "${net}_$tag"
+    set result {}
+    set found 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lsearch -exact $devices [string tolower [lindex $words 0]]] >= 0 && [string equal -nocase [lindex $words 1] $net]} {
+            lset words 1 $driven
+            set line [join $words " "]
+            incr found
+        }
+        lappend result $line
+    }
+    if {$found != [llength $devices]} {
+        error "$found of the devices $devices drive $net"
+    }
+    lappend breaks [list $tag out $net $driven]
+    return $result
+}
+
 proc with_breaks {lines} {
     upvar breaks breaks
     set body [lrange $lines 0 end-1]
@@ -93,6 +115,23 @@ if {[llength $filter_breaks] != 6 || [llength $channel_breaks] != 1} {
     exit 1
 }
 
+# reference core: its amplifier's output at ZPB, the PMOS gates left on the load side
+set breaks {}
+set reference [subckt_lines $cells bias]
+if {[catch {break_drains $reference {xma1 xmal1} zpb amplifier} reference]} {
+    puts stderr "stability: reference amplifier: $reference"
+    exit 1
+}
+set reference [with_breaks $reference]
+set reference_breaks $breaks
+lset reference 0 [regsub -nocase {^(\.subckt\s+)bias\M} [lindex $reference 0] {\1bias_broken}]
+lset reference end ".ends bias_broken"
+set channel [lmap line $channel {regsub -nocase {^(xbias\s.*\s)bias$} $line {\1bias_broken}}]
+if {[llength [lsearch -all -regexp $channel {bias_broken$}]] != 1} {
+    puts stderr "stability: no instance xbias of bias in the channel"
+    exit 1
+}
+
 # loops: name, parent instance path, and the breaks they use, each with the sign of its injection
 proc signed {items sign} {
     return [lmap item $items {list {*}$item $sign}]
@@ -111,6 +150,7 @@ set common [lsearch -all -inline -index 1 $filter_breaks c]
 lappend loops [list cm_joint xdut.xfilter [signed $common 1]]
 lappend loops [list cm_opposed xdut.xfilter [list [list {*}[lindex $common 0] 1] [list {*}[lindex $common 1] -1]]]
 lappend loops [list load_cm xdut [signed $channel_breaks 1]]
+lappend loops [list reference xdut.xbias [signed $reference_breaks 1]]
 
 # signed sum over the breaks of a loop
 proc sides {items format} {
@@ -172,9 +212,10 @@ foreach loop $loops {
 
 # the channel with the quad held static, inputs at VCM, code 32, the next stage as load
 proc channel_deck {title source control} {
-    global env filter channel
+    global env filter channel reference
     return [list "* $title" \
         ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+        [string tolower [join $reference \n]] \
         [string tolower [join $filter \n]] [string tolower [join $channel \n]] \
         "vdd vdd 0 {vdd}" \
         "vlop lop_s 0 {vdd}" "rlop lop_s lop 50" "rlon 0 lon 50" \
@@ -242,3 +283,4 @@ if {[catch {step::ringing $times $values $step_start} ringing]} {
     puts [format "filter_cm_step_mhz = %.2f" [expr {[dict get $ringing frequency] / 1e6}]]
 }
 puts [format "gm_cm_pm_deg = %.2f" [dict get $margins load_cm]]
+puts [format "ref_pm_deg = %.2f" [dict get $margins reference]]
