@@ -1,4 +1,5 @@
-* dumtanh input-referred noise at 1 MHz, quad static, at trim codes 0, 32 and 63
+* dumtanh input-referred noise at 1 MHz, quad static, at trim codes 0, 32 and 63;
+* then the quad's transfers at the LO's harmonics for the running quad's estimate
 .include ../spice/dumtanh.spice
 .include ../build/xschem/lowpass_filter.spice
 .param code=32
@@ -41,6 +42,10 @@ rload outp outn 100 noisy=0
 clp outp 0 0.25p
 cln outn 0 0.25p
 
+* differential current into Q, off but for the quad's transfer
+iqp 0 xdut.qp dc 0 ac 0
+iqn xdut.qn 0 dc 0 ac 0
+
 .control
 set num_threads=1
 set sqrnoise = 0
@@ -55,6 +60,30 @@ foreach c 0 32 63
   echo "$&nv $&gain" > noise_code$c
   destroy all
 end
+
+* For the estimate of the running quad, at code 32 with the quad static (f_LO 2.4 GHz).
+* The switches' noise at 2 f_LO, where Q's capacitance lets it reach the load, and the load's impedance there
+alterparam code=32
+reset
+noise v(outp,outn) vd lin 1 4.8e9 4.8e9 1
+setplot noise1
+print all > noise_devices_switch
+let load = 1 / mag(1 / @rload[resistance] + j(pi * frequency * @clp[capacitance]))
+let ratio = load / @rload[resistance]
+let flo2 = real(frequency)
+echo "$&flo2 $&ratio" > noise_switch
+destroy all
+
+* Current into the load from a current into Q, at 2n f_LO for n = 1 .. 7 against 1 MHz
+alter @vd[acmag] = 0
+alter @iqp[acmag] = 0.5
+alter @iqn[acmag] = 0.5
+ac lin 1 1e6 1e6
+let base = mag(v(outp,outn) * (1 / @rload[resistance] + j(pi * frequency * @clp[capacitance])))
+set base = $&base
+ac lin 7 4.8e9 33.6e9
+let transfer = mag(v(outp,outn) * (1 / @rload[resistance] + j(pi * frequency * @clp[capacitance]))) / $base
+wrdata quad_transfer transfer
 rusage all
 .endc
 .end
