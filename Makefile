@@ -9,7 +9,7 @@ BENCHES := gain im3 noise stability startup dac model
 CORNER ?= tt
 DIE ?= 2
 
-.PHONY: all netlist test typ check corners trim headroom reltol timestep cputime model model-build acpr datasheet datasheet-run clean
+.PHONY: all netlist test typ check corners trim headroom reltol timestep cputime model model-build acpr datasheet datasheet-run im3-running clean
 all: netlist model-build
 
 netlist: $(NETLISTS)
@@ -38,6 +38,10 @@ corners: netlist layout model-build
 
 trim: netlist layout
 	signoff sim $(CONFIG) trim --corner $(CORNER) --samples $(DIE)
+
+# the specification's two tones through the running LO, outside CI (about 190,000 time points a corner)
+im3-running: netlist layout
+	signoff sim $(CONFIG) im3_running --corner $(CORNER)
 
 # one call, since each signoff sim empties the bench's folder
 headroom: netlist layout
@@ -90,7 +94,7 @@ datasheet-run:
 	@test -d $(RUN) || { echo "make datasheet: no signoff run in $(RUN) (make check, or signoff run $(CONFIG))"; exit 1; }
 
 # drawn cells from their Magic scripts
-LAYOUTS := mixer_quad doublet
+LAYOUTS := mixer_quad doublet lo_buffer
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 layout: $(LAYOUTS:%=build/layout/%.gds)
@@ -100,6 +104,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	$(MAGIC) $< </dev/null > build/layout/$*.log 2>&1
 	@grep -q '^$*: ' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
 	@grep '^$*: ' build/layout/$*.log
+
+# the buffers' sizes come from their schematic
+build/layout/lo_buffer.gds: build/xschem/lo_buffer.spice
 
 clean:
 	rm -rf build

@@ -347,6 +347,45 @@ test measure-im3-3 "zero, negative and garbled amplitudes fail" -body {
         [fails {measure::im3_dbc 0.2 0.1 0.001}]
 } -result {MEASURE MEASURE MEASURE TCL}
 
+# Two tones through the LO
+
+# upper side: tones at f_LO + 4 and + 6 MHz, products at + 2 and + 8 MHz; lower side mirrored
+proc sidebands {times upper lower} {
+    set components {}
+    foreach {side amplitudes} [list 1 $upper -1 $lower] {
+        foreach offset {4e6 6e6 2e6 8e6} amplitude $amplitudes phase {10 -50 70 -160} {
+            lappend components [list $amplitude [expr {100e6 + $side * $offset}] [expr {$side * $phase}]]
+        }
+    }
+    return [cosines $times 0.02 $components]
+}
+
+test measure-rfim3-1 "upper sideband worse, each product against its own tone" -body {
+    set times [uneven_times 1e-6 40000]
+    set values [sidebands $times {0.2 0.1 0.0005 0.004} {0.2 0.1 0.002 0.0002}]
+    lassign [measure::rf_im3_dbc $times $values 100e6 4e6 6e6 0.5e-6 1e-6] lower upper worst
+    list [near $lower -40.0 0.05] [near $upper -27.959 0.05] [near $worst -27.959 0.05]
+} -result {ok ok ok}
+
+test measure-rfim3-2 "lower sideband worse" -body {
+    set times [uneven_times 1e-6 40000]
+    set values [sidebands $times {0.2 0.1 0.002 0.0002} {0.2 0.1 0.0005 0.004}]
+    lassign [measure::rf_im3_dbc $times $values 100e6 4e6 6e6 0.5e-6 1e-6] lower upper worst
+    list [near $lower -27.959 0.05] [near $upper -40.0 0.05] [near $worst -27.959 0.05]
+} -result {ok ok ok}
+
+test measure-rfim3-3 "tones out of order or past the LO, garbled and missing input fail" -body {
+    set times [uneven_times 1e-6 4000]
+    set values [sidebands $times {0.2 0.1 0.002 0.0002} {0.2 0.1 0.0005 0.004}]
+    list \
+        [fails {measure::rf_im3_dbc $times $values 100e6 6e6 4e6 0.5e-6 1e-6}] \
+        [fails {measure::rf_im3_dbc $times $values 8e6 4e6 6e6 0.5e-6 1e-6}] \
+        [fails {measure::rf_im3_dbc $times $values abc 4e6 6e6 0.5e-6 1e-6}] \
+        [fails {measure::rf_im3_dbc $times [lrange $values 1 end] 100e6 4e6 6e6 0.5e-6 1e-6}] \
+        [fails {measure::rf_im3_dbc $times $values 100e6 4e6 6e6 0.5e-6 2e-6}] \
+        [fails {measure::rf_im3_dbc {} {} 100e6 4e6 6e6 0.5e-6 1e-6}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
+
 # Power figures
 
 test measure-power-1 "average power of a sinusoid" -body {
@@ -628,6 +667,100 @@ test measure-noise-3 "garbled, unparsed, unmatched and missing listings fail" -b
         [fails {measure::device_noise [file join $here cases noise_devices.txt] {onoise.m.xdut.xnone.*}}] \
         [fails {measure::device_noise [file join $here cases no_such_listing.txt] {onoise.m.*}}]
 } -result {MEASURE MEASURE MEASURE MEASURE}
+
+# white_noise and square_fold
+
+proc white_listing {name lines} {
+    set path [file join [temporaryDirectory] $name]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+set white_lines {
+    "frequency = 1.0000000000e+06"
+    "inoise_spectrum = 3.0e-08"
+    "onoise_spectrum = 9.0e-09"
+    "onoise.m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8 = 5.0e-09"
+    "onoise.m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8.1overf = 3.0e-09"
+    "onoise.m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8.id = 4.0e-09"
+    "onoise_r.xdut.xgm.xr1.x0.rbody = 2.0e-09"
+    "onoise_r.xdut.xgm.xr1.x0.rbody_1overf = 0.0"
+    "onoise_r.xdut.xgm.xr1.x0.rbody_thermal = 2.0e-09"
+    "onoise.m.xdut.xdac.xmu1.msky130_fd_pr__nfet_01v8 = 1.3e-09"
+    "onoise.m.xdut.xdac.xmu1.msky130_fd_pr__nfet_01v8.1overf = 0.5e-09"
+    "onoise.m.xdut.xdac.xmu1.msky130_fd_pr__nfet_01v8.id = 1.2e-09"
+    "onoise.m.xdut.xfilter.x1.xm1.msky130_fd_pr__nfet_01v8 = 7.0e-09"
+}
+
+test measure-white-1 "white part: each source less its flicker part, parts not counted again, other blocks left out" -body {
+    set path [white_listing white_noise.txt $white_lines]
+    # xms1: 5^2 - 3^2 = 16, xr1: 4, xmu1: 1.69 - 0.25 = 1.44, the filter device 49 (units of 1e-18)
+    set result [list \
+        [format %.4e [measure::white_noise $path {onoise*.xdut.xgm.*}]] \
+        [format %.4e [measure::white_noise $path {onoise*.xdut.xgm.* onoise*.xdut.xdac.*}]] \
+        [format %.4e [measure::white_noise $path {onoise*.xdut.xdac.* onoise*.xdut.x*}]]]
+    file delete $path
+    set result
+} -result {4.4721e-09 4.6303e-09 8.3929e-09}
+
+test measure-white-2 "flicker over the total, garbled, unmatched and missing listings fail" -body {
+    set over [white_listing white_over.txt [list \
+        "onoise.m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8 = 3.0e-09" \
+        "onoise.m.xdut.xgm.xms1.msky130_fd_pr__nfet_01v8.1overf = 4.0e-09"]]
+    set good [white_listing white_good.txt $white_lines]
+    set result [list \
+        [fails {measure::white_noise $over {onoise*}}] \
+        [fails {measure::white_noise [file join $here cases noise_devices_garbled.txt] {onoise.m.*}}] \
+        [fails {measure::white_noise [file join $here cases noise_devices_unparsed.txt] {onoise.m.*}}] \
+        [fails {measure::white_noise $good {onoise*.xdut.xnone.*}}] \
+        [fails {measure::white_noise [file join $here cases no_such_listing.txt] {onoise.m.*}}]]
+    file delete $over $good
+    set result
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE}
+
+test measure-fold-1 "white noise: the fundamental's image and pi^2/4 - 2 from the odd harmonics" -body {
+    lassign [measure::square_fold 1] image harmonics
+    lassign [measure::square_fold {1 1 1}] long_image long_harmonics
+    list [near $image 1.0 1e-12] [near $harmonics [expr {$pi * $pi / 4 - 2}] 1e-12] \
+        [near $long_image 1.0 1e-12] [near $long_harmonics $harmonics 1e-12]
+} -result {ok ok ok ok}
+
+test measure-fold-2 "transfers at 2 and 4 f_LO, the last one held above" -body {
+    # {0.5 0}: 0.25 through the fundamental and 0.25 / 9 through the third harmonic, nothing above
+    # {0 1}: sum of 1 / (2n - 1)^2 + 1 / (2n + 1)^2 over n >= 2, pi^2/4 - 1 - 10/9
+    lassign [measure::square_fold {0.5 0}] first_image first_harmonics
+    lassign [measure::square_fold {0 1}] second_image second_harmonics
+    list [near $first_image 0.25 1e-12] [near $first_harmonics [expr {0.25 / 9}] 1e-12] \
+        [near $second_image 0.0 1e-12] [near $second_harmonics [expr {$pi * $pi / 4 - 1 - 10.0 / 9}] 1e-12]
+} -result {ok ok ok ok}
+
+test measure-fold-3 "empty, negative and garbled transfers fail" -body {
+    list [fails {measure::square_fold {}}] [fails {measure::square_fold {1 -0.1}}] \
+        [fails {measure::square_fold {1 abc}}] [fails {measure::square_fold nan}]
+} -result {MEASURE MEASURE MEASURE MEASURE}
+
+test measure-fold-4 "transfers read at 2, 4 and 6 f_LO, in ngspice's print of the frequencies" -body {
+    set transfers [measure::harmonic_transfers {4.8E+09 9.6000000000e+09 1.44e10} {0.03 0.02 0.01} 2.4e9]
+    lassign [measure::square_fold $transfers] image harmonics
+    # 0.03^2 (1 + 1/9) - 0.03^2 + 0.02^2 (1/9 + 1/25) + 0.01^2 (1/25 + 1/49) + 0.01^2 (pi^2/4 - 1 - 10/9 - 34/225 - 74/1225)
+    set rest [expr {$pi * $pi / 4 - 1 - 10.0 / 9 - 34.0 / 225 - 74.0 / 1225}]
+    set wanted [expr {0.0009 / 9 + 0.0004 * 34 / 225 + 0.0001 * 74 / 1225 + 0.0001 * $rest}]
+    list $transfers [near $image 0.0009 1e-15] [near $harmonics $wanted 1e-15]
+} -result {{0.03 0.02 0.01} ok ok}
+
+test measure-fold-5 "harmonics missing, out of order or off, negative, garbled and unequal lists fail" -body {
+    list \
+        [fails {measure::harmonic_transfers {9.6e9 14.4e9} {0.02 0.01} 2.4e9}] \
+        [fails {measure::harmonic_transfers {9.6e9 4.8e9} {0.02 0.03} 2.4e9}] \
+        [fails {measure::harmonic_transfers {4.8e9 9.7e9} {0.03 0.02} 2.4e9}] \
+        [fails {measure::harmonic_transfers {4.8e9 9.6e9} {0.03 -0.02} 2.4e9}] \
+        [fails {measure::harmonic_transfers {4.8e9 9.6e9} {0.03 abc} 2.4e9}] \
+        [fails {measure::harmonic_transfers {4.8e9 9.6e9} {0.03} 2.4e9}] \
+        [fails {measure::harmonic_transfers {} {} 2.4e9}] \
+        [fails {measure::harmonic_transfers {4.8e9} {0.03} 0}]
+} -result {MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE MEASURE}
 
 # both_below_pct and switch_threshold
 

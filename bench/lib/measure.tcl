@@ -279,6 +279,27 @@ proc measure::tone_amplitudes {times values freqs t0 t1} {
     return $result
 }
 
+# IM3 of an upconverted two-tone on the RF output: the products at f_LO -+ (2 f1 - f2) and
+# -+ (2 f2 - f1) against the tones at f_LO -+ f1 and -+ f2, each sideband as im3_dbc does.
+# Returns {lower upper worst} in dBc.
+proc measure::rf_im3_dbc {times values flo f1 f2 t0 t1} {
+    set flo [number $flo "LO frequency"]
+    set f1 [number $f1 "first tone"]
+    set f2 [number $f2 "second tone"]
+    if {$f1 <= 0 || $f2 <= $f1 || 2 * $f2 - $f1 >= $flo} {
+        fail "tones $f1 and $f2 Hz must be 0 < f1 < f2 and their products under the LO at $flo Hz"
+    }
+    set sides {}
+    foreach side {-1 1} {
+        set freqs {}
+        foreach offset [list $f1 $f2 [expr {2 * $f1 - $f2}] [expr {2 * $f2 - $f1}]] {
+            lappend freqs [expr {$flo + $side * $offset}]
+        }
+        lappend sides [im3_dbc {*}[tone_amplitudes $times $values $freqs $t0 $t1]]
+    }
+    return [list {*}$sides [tcl::mathfunc::max {*}$sides]]
+}
+
 # Power and ratios
 
 proc measure::carrier_power {amplitude {rload 100}} {
@@ -560,16 +581,15 @@ proc measure::dac_step {gain_points code_points} {
     return [list [expr {$range / 63}] $range $offset]
 }
 
-# Root-sum-square of the noise densities whose names match a glob, from ngspice's "print all" of a noise plot
-proc measure::device_noise {path pattern} {
+# ngspice's "print all" of a noise plot as a dict of name and density
+proc measure::noise_listing {path} {
     if {![file readable $path]} {
         fail "no noise listing at $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set sum 0.0
-    set found 0
+    set listing [dict create]
     foreach line [split $text \n] {
         if {[string trim $line] eq ""} {
             continue
@@ -577,20 +597,126 @@ proc measure::device_noise {path pattern} {
         if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
             fail "unreadable noise line: \"$line\""
         }
-        if {![string match $pattern $name]} {
-            continue
-        }
         set value [number $value "noise of $name"]
         if {$value < 0} {
             fail "negative noise density for $name: $value"
         }
-        set sum [expr {$sum + $value * $value}]
-        incr found
+        dict set listing $name $value
+    }
+    return $listing
+}
+
+# Root-sum-square of the noise densities whose names match a glob, from ngspice's "print all" of a noise plot
+proc measure::device_noise {path pattern} {
+    set sum 0.0
+    set found 0
+    dict for {name value} [noise_listing $path] {
+        if {[string match $pattern $name]} {
+            set sum [expr {$sum + $value * $value}]
+            incr found
+        }
     }
     if {!$found} {
         fail "no noise source matches $pattern in $path"
     }
     return [expr {sqrt($sum)}]
+}
+
+# Root-sum-square of the white part of the sources that match any of the globs: each source's density
+# without its flicker part. A source's parts are listed under its name and a dot or underscore
+# (.id, .1overf, _thermal, _1overf); parts are not sources of their own.
+proc measure::white_noise {path patterns} {
+    set listing [noise_listing $path]
+    set sum 0.0
+    set found 0
+    dict for {name value} $listing {
+        set matched 0
+        foreach pattern $patterns {
+            if {[string match $pattern $name]} {
+                set matched 1
+            }
+        }
+        if {!$matched} {
+            continue
+        }
+        set part 0
+        foreach index [regexp -all -indices -inline {[._]} $name] {
+            if {[dict exists $listing [string range $name 0 [lindex $index 0]-1]]} {
+                set part 1
+            }
+        }
+        if {$part} {
+            continue
+        }
+        set flicker 0.0
+        foreach suffix {.1overf _1overf} {
+            if {[dict exists $listing $name$suffix]} {
+                set flicker [dict get $listing $name$suffix]
+            }
+        }
+        if {$flicker > $value} {
+            fail "flicker part $flicker of $name exceeds its density $value"
+        }
+        set sum [expr {$sum + $value * $value - $flicker * $flicker}]
+        incr found
+    }
+    if {!$found} {
+        fail "no noise source matches $patterns in $path"
+    }
+    return [expr {sqrt($sum)}]
+}
+
+# White noise commutated by an ideal square wave of +-1 at f_LO, against the baseband path that a static
+# quad passes at unity. The output at f_LO + f takes the noise at f through the fundamental (the
+# baseband path), at 2n f_LO + f through harmonic 2n - 1 and at 2n f_LO - f through harmonic 2n + 1, each
+# at (2 / (pi k))^2, against the signal's (2 / pi)^2. transfers are the noise's gain at 2 f_LO, 4 f_LO ...
+# against baseband; the last holds for every higher one. Returns the power shares {image harmonics}:
+# the fundamental's image at 2 f_LO and harmonics 3, 5, 7 ...; white noise ({1}) gives {1, pi^2/4 - 2}.
+proc measure::square_fold {transfers} {
+    variable pi
+    set transfers [numbers $transfers transfers]
+    foreach transfer $transfers {
+        if {$transfer < 0} {
+            fail "transfers must not be negative: $transfers"
+        }
+    }
+    set image [expr {[lindex $transfers 0] ** 2}]
+    # sum over n >= 1 of 1 / (2n - 1)^2 + 1 / (2n + 1)^2 is pi^2/4 - 1; the terms up to the last transfer
+    # are taken one by one, the rest at the last transfer
+    set harmonics [expr {-$image}]
+    set rest [expr {$pi * $pi / 4 - 1}]
+    set n 0
+    foreach transfer $transfers {
+        incr n
+        set weight [expr {1.0 / (2 * $n - 1) ** 2 + 1.0 / (2 * $n + 1) ** 2}]
+        set harmonics [expr {$harmonics + $transfer ** 2 * $weight}]
+        set rest [expr {$rest - $weight}]
+    }
+    set harmonics [expr {$harmonics + [lindex $transfers end] ** 2 * $rest}]
+    return [list $image $harmonics]
+}
+
+# Transfers read at 2 f_LO, 4 f_LO ... in that order, checked against their frequencies, for square_fold
+proc measure::harmonic_transfers {freqs transfers flo} {
+    set freqs [numbers $freqs frequencies]
+    set transfers [numbers $transfers transfers]
+    set flo [number $flo "LO frequency"]
+    same_length $freqs $transfers "frequencies and transfers"
+    if {$flo <= 0} {
+        fail "LO frequency must be positive: $flo"
+    }
+    set n 0
+    foreach freq $freqs transfer $transfers {
+        incr n
+        set wanted [expr {2 * $n * $flo}]
+        if {abs($freq - $wanted) > 1e-6 * $wanted} {
+            fail "transfer $n is at $freq Hz, not at $wanted Hz"
+        }
+        if {$transfer < 0} {
+            fail "transfer at $freq Hz is negative: $transfer"
+        }
+    }
+    return $transfers
 }
 
 # Share of a window, in percent, during which both signals are below a threshold
