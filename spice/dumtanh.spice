@@ -16,21 +16,19 @@ xcmfb QCM VCMQ VCTRL IBCM VDD VSS load_cmfb
 xdac DP DN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 IBDAC VDD VSS offset_dac
 
 * LO path; LOP high and LON low hold QP on OUTP and QN on OUTN
-xlop LON GP VDD VSS lo_buffer
-xlon LOP GN VDD VSS lo_buffer
+xlo LOP LON GP GN VDD VSS lo_buffer
 xquad QP QN GP GN OUTP OUTN VSS mixer_quad
 
 * wire loads between blocks, from the drawn core (doublet 638 x 587 um, quad 15 x 12 um) at about
-* 0.15 fF/um: filter 150 um from the doublet's inputs, DAC beside D, quad and LO buffers at Q, pins near OUT.
+* 0.15 fF/um: filter 150 um from the doublet's inputs, DAC beside D, quad at Q, pins near OUT.
 * The smallest MIM (about 33 fF with its periphery) stands for the shorter wires, which is more than they are.
+* The LO buffers abut the quad, so G has no wire beyond the two cells' own extracted straps.
 xwfp FP VSS sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3 m=1
 xwfn FN VSS sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3 m=1
 xwdp DP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1
 xwdn DN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1
 xwqp QP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1
 xwqn QN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1
-xwgp GP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1
-xwgn GN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1
 xwop OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1
 xwon OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1
 

@@ -36,6 +36,7 @@ namespace eval datasheet {
         edge_leakage_held              "die with 25 mV input offset, trimmed code held"
         filter_corner                  "filter corner, -3 dB of the fitted biquad"
         filter_im3_margin              "filter IM3 under the model's IM3"
+        ref_loop_margin                "reference core amplifier loop phase margin"
     }
 
     # Pins of the dumtanh subcircuit
@@ -1166,7 +1167,7 @@ proc datasheet::main {argv} {
     set model [file join $folder spec model tt]
     set binary [file join $root build model obj Vmodel_bench]
     foreach path [list [file join $model ac filter_ac.dat] [file join $model sweep.txt] [file join $model model.args] \
-            [file join $layout doublet.gds] [file join $layout mixer_quad.gds] [layer_properties]] {
+            [file join $layout doublet.gds] [file join $layout mixer_quad.gds] [file join $layout lo_buffer.gds] [layer_properties]] {
         if {![file isfile $path]} {
             fail "no file $path"
         }
@@ -1219,7 +1220,7 @@ proc datasheet::main {argv} {
         [dict get [find_row $settings carrier_leakage_trimmed] min] [dict get [find_row $settings carrier_leakage_held] min]]
     set header [generated_by $command [list $shown/spec/model/tt/ac/filter_ac.dat $shown/spec/model/tt/command.log]]
     lappend pictures [plot_filter "$header; $tail" $model]
-    foreach cell {doublet mixer_quad} {
+    foreach cell {doublet mixer_quad lo_buffer} {
         set header [generated_by $command [list [relative [file join $layout $cell.gds]]]]
         lappend pictures [layout_picture "$header; edit doc/gen/layout_png.py instead" $cell $layout]
     }
