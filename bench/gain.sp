@@ -2,7 +2,7 @@
 .include ../spice/dumtanh.spice
 .include ../build/xschem/lowpass_filter.spice
 .param flo=2.4e9 vin=0.2 code=32
-* maximum time step, also of the trim runs; doc/reltol.rst compares 1, 2 and 4 ps
+* maximum time step, also of the trim runs; doc/reltol.rst compares 1, 2, 4 and 8 ps
 .param tmax=8p
 
 * supply

@@ -19,7 +19,7 @@ T {copy of the VCMF generator} 580 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 500 0 0 {name=MVD L=0.25 W=5.3 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 T {input device density, 20 uA} 580 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 320 0 0 {name=RDD W=0.69 L=43.95 model=res_high_po spiceprefix=X mult=1}
-T {replica drive, 5 uA x R} 820 365 0 0 0.2 0.2 {}
+T {replica drive, length set by the filter's DC gain} 820 365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 500 0 0 {name=MDD L=4 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 T {5 uA sink} 820 545 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 320 0 0 {name=l2 lab=VSS}
@@ -31,14 +31,14 @@ C {lab_wire.sym} 680 260 0 0 {name=l7 lab=VCMD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 340 0 0 {name=MR1 L=0.25 W=9.6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {1/25 of doublet unit} 1140 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 620 0 0 {name=MT1 L=4 W=128.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {1/25 of doublet tail} 1140 660 0 0 0.2 0.2 {}
+T {1/31.25 of doublet tail} 1140 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 620 0 0 {name=l8 lab=IBN}
 C {lab_pin.sym} 1240 340 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 1120 560 0 0 {name=l10 lab=S1P}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 340 0 0 {name=MR2 L=0.25 W=38.4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {1/25 of doublet 4x} 1440 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 620 0 0 {name=MT2 L=4 W=128.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {1/25 of doublet tail} 1440 660 0 0 0.2 0.2 {}
+T {1/31.25 of doublet tail} 1440 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1380 620 0 0 {name=l11 lab=IBN}
 C {lab_pin.sym} 1540 340 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 1380 340 0 0 {name=l13 lab=FNR}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 1420 560 0 0 {name=l14 lab=S1N}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 340 0 0 {name=MR4 L=0.25 W=9.6 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {1/25 of doublet unit} 1740 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 620 0 0 {name=MT4 L=4 W=128.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {1/25 of doublet tail} 1740 660 0 0 0.2 0.2 {}
+T {1/31.25 of doublet tail} 1740 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1680 620 0 0 {name=l15 lab=IBN}
 C {lab_pin.sym} 1840 340 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} 1680 340 0 0 {name=l17 lab=FNR}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 1720 560 0 0 {name=l18 lab=S2N}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 340 0 0 {name=MR3 L=0.25 W=38.4 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {1/25 of doublet 4x} 2040 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 620 0 0 {name=MT3 L=4 W=128.0 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-T {1/25 of doublet tail} 2040 660 0 0 0.2 0.2 {}
+T {1/31.25 of doublet tail} 2040 660 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1980 620 0 0 {name=l19 lab=IBN}
 C {lab_pin.sym} 2140 340 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} 1980 340 0 0 {name=l21 lab=VCMD}
