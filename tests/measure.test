@@ -272,6 +272,24 @@ test measure-below-4 "clocks that never open together give zero" -body {
         [measure::both_below $times $second $first 0.9 0 1.6e-9]
 } -result {0.0 0.0}
 
+# Above 0.3 V: first over 308.3 .. 541.7 ps, second over 538.3 .. 721.7 ps, each period of 400 ps
+test measure-above-1 "overlap of two clocks above a threshold, in both orders" -body {
+    set times [clock_times]
+    set first [trapezoid_clock $times 400e-12 100e-12 50e-12 150e-12]
+    set second [trapezoid_clock $times 400e-12 280e-12 50e-12 200e-12]
+    list [near [measure::both_above_pct $times $first $second 0.3 0 1.6e-9] 4.16667 1e-4] \
+        [near [measure::both_above_pct $times $second $first 0.3 0 1.6e-9] 4.16667 1e-4] \
+        [near [measure::both_above_pct $times $first $second 0.9 0 1.6e-9] 0 1e-9]
+} -result {ok ok ok}
+
+test measure-above-2 "garbled and missing inputs fail" -body {
+    list \
+        [fails {measure::both_above_pct {0 1 2} {0 abc 0} {0 0 0} 0.9 0 2}] \
+        [fails {measure::both_above_pct {0 1 2} {0 0 0} {0 0} 0.9 0 2}] \
+        [fails {measure::both_above_pct {0 1 2} {0 0 0} {0 0 0} x 0 2}] \
+        [fails {measure::both_above_pct {} {} {} 0.9 0 1}]
+} -result {MEASURE MEASURE MEASURE MEASURE}
+
 test measure-below-5 "garbled, unequal, missing and outside inputs fail" -body {
     list \
         [fails {measure::both_below {0 1 2} {0 0 0} {0 0} 0.9 0 2}] \

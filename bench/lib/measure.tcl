@@ -725,6 +725,13 @@ proc measure::both_below_pct {times a b threshold t0 t1} {
     return [expr {100 * $below / ($t1 - $t0)}]
 }
 
+# Share of a window, in percent, during which both signals are above a threshold
+proc measure::both_above_pct {times a b threshold t0 t1} {
+    set a [lmap value [numbers $a "first signal"] {expr {-$value}}]
+    set b [lmap value [numbers $b "second signal"] {expr {-$value}}]
+    return [both_below_pct $times $a $b [expr {-[number $threshold threshold]}] $t0 $t1]
+}
+
 # Gate level at which a switch starts to conduct: its channel's level plus its threshold voltage
 proc measure::switch_threshold {channel vth vdd} {
     set channel [number $channel "channel level"]

@@ -18,12 +18,13 @@ puts [format "power_mw = %.4f" [expr {-$current * $vdd * 1e3}]]
 set q [measure::mean $cm_time $qcm 0 $stop]
 set qtarget [measure::mean $cm_time $vcmq 0 $stop]
 
-# share of each LO cycle with both switch pairs off: both gates under VCMQ plus the threshold
-# of an on switch at the operating point, where the quad is static
+# share of each LO cycle with both switch pairs off, and with both on: both gates under, or both
+# over, VCMQ plus the threshold of an on switch at the operating point, where the quad is static
 lassign [measure::read_columns [file join $folder gain_vth.dat] 2] - vth
 set threshold [measure::switch_threshold $qtarget [lindex $vth 0] $vdd]
 puts [format "switch_threshold_v = %.4f" $threshold]
 puts [format "nonconducting_pct = %.3f" [measure::both_below_pct $time $gate_p $gate_n $threshold 0 $stop]]
+puts [format "overlap_pct = %.3f" [measure::both_above_pct $time $gate_p $gate_n $threshold 0 $stop]]
 
 puts [format "gm_cm_err_mv = %.3f" [measure::cm_error_mv [list $q] $qtarget]]
 set ftarget [measure::mean $cm_time $vcmf 0 $stop]

@@ -18,6 +18,4 @@ lassign [measure::read_columns [file join $folder im3_running_vth.dat] 4] - vth 
 set threshold [measure::switch_threshold [lindex $vcmq 0] [lindex $vth 0] $vdd]
 puts [format "switch_threshold_v = %.4f" $threshold]
 puts [format "nonconducting_pct = %.3f" [measure::both_below_pct $time $gate_p $gate_n $threshold 500e-9 1.5e-6]]
-set inverted_p [lmap v $gate_p {expr {-$v}}]
-set inverted_n [lmap v $gate_n {expr {-$v}}]
-puts [format "overlap_pct = %.3f" [measure::both_below_pct $time $inverted_p $inverted_n [expr {-$threshold}] 500e-9 1.5e-6]]
+puts [format "overlap_pct = %.3f" [measure::both_above_pct $time $gate_p $gate_n $threshold 500e-9 1.5e-6]]
