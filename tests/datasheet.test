@@ -76,7 +76,7 @@ test datasheet-config-3 "the project's rows all have a label, the subcircuit's p
     set names [datasheet::subckt_pins [file join $here .. spice dumtanh.spice] dumtanh]
     list [llength [lmap row [dict get $settings rows] {datasheet::label $row}]] \
         [llength [datasheet::pin_cells $names]] [llength [datasheet::condition_cells $settings]]
-} -result {28 16 6}
+} -result {29 16 6}
 
 test datasheet-config-4 "a pin without a description fails" -body {
     fails {datasheet::pin_cells {INP INN VCM LOP LON OUTP OUTN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS EXTRA}} "*EXTRA*"

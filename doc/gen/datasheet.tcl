@@ -29,6 +29,7 @@ namespace eval datasheet {
         model_im3_agreement            "model IM3 against the transistors, difference"
         acpr                           "model ACPR, 16-QAM multisine at 3 dB back-off"
         switch_gap                     "both switch pairs off, share of the LO cycle"
+        switch_overlap                 "both switch pairs on, share of the LO cycle"
         dac_step_corners               "DAC step, input-referred, static channel"
         dac_range_corners              "DAC range, input-referred, static channel"
         im3_mismatch                   "baseband IM3 on the mismatch dies"
