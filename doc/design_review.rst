@@ -5,7 +5,8 @@ The plan was reviewed twice before design, by reading and hand calculation only.
 worked through against the plan; the last column names the test or run that now covers it. Cases R1 to R13
 come from the first review and cases S1 to S5 from the second. Cases L1 to L7 come from the review of
 the first transistor landing, and cases B1 to B6 from the review of the revised bias before it was built.
-Cases M1 to M3 were found by the model bench's runs (doc/model.rst), not by reading.
+Cases M1 to M3 were found by the model bench's runs (doc/model.rst), not by reading. Cases L8 to L13
+come from the review of the corner, core and model landings, which also ran circuits.
 Severity is that of the failing case had the plan been built unchanged.
 
 .. list-table::
@@ -53,7 +54,7 @@ Severity is that of the failing case had the plan been built unchanged.
      - serious
      - Amplitude-sum budget; least-squares fit over 11 levels; carrier phase against the LO in the same
        run.
-     - Belongs to the model bench, which is not built yet (listed in signoff/pending)
+     - ``model`` prints ``fit_rms_uv``, ``im3_error_db`` and ``filter_im3_margin_db`` at every corner
    * - R6
      - With finite OTA gain the biquad loses 0.7 dB and a fifth of its corner; each OTA's own loop
        crosses near 1 to 2 GHz on parasitics.
@@ -281,3 +282,51 @@ Severity is that of the failing case had the plan been built unchanged.
        one and the static two-tone a further 1.2 dB over its own DC curve (hand runs, doc/failures.rst);
        ``model_im3_agreement`` stands in signoff/pending with its attempts.
      - ``model`` prints ``im3_error_db`` at every corner
+   * - L8
+     - The five fixed-seed dies of the trim rows had raw input offsets of −1.15 to −0.48 mV, while 12
+       seeds at tt gave σ = 1.67 mV, so no signed-off die carried an offset beyond about 0.4σ.
+     - moderate
+     - A 15-die trim at tt outside CI, each die's raw offset beside the σ.
+     - ``make trim CORNER=tt DIE=15``, recorded in doc/failures.rst (mismatch dies at tt)
+   * - L9
+     - ``im3_mismatch`` ran at slow_cold as the worst corner, but the nominal runs put slow_hot and
+       fast_hot lower.
+     - moderate
+     - The row runs at slow_hot, the worst nominal corner (−51.34 dBc at code 0 against −52.92 at
+       slow_cold, ``signoff sim signoff/dumtanh.toml im3`` on commit eb0c2ad's netlists).
+     - ``im3_mismatch`` at slow_hot
+   * - L10
+     - The reference core's amplifier loop had no stability figure.
+     - moderate
+     - The stability bench breaks it at ZPB (the amplifier's output devices moved to a net of their own,
+       voltage and current injection): 88.6° to 92.3° over the five corners, 28 to 39 dB of loop gain.
+     - ``stability`` prints ``ref_pm_deg``; own row ``ref_loop_margin`` (≥ 45°) at every corner
+   * - L11
+     - The merged extraction kept one finger's junction area and multiplied it, so twins came out
+       unequal and the quad's OUTP carried 11.40 µm² of junction against 14.88 µm² at OUTN.
+     - moderate
+     - Each merged device's areas and perimeters are the sums over its fingers from Magic's unmerged
+       extraction, divided by its m. OUTP and OUTN now carry 9.66 µm² each, as the unmerged netlist
+       does; the doublet's XM2 and XM3 carry 139.2 and 174.0 µm² each.
+     - ``tests/extract.test``; gain, im3 and the trim in the sign-off (doc/failures.rst, junction areas)
+   * - L12
+     - Through the running LO the two tones read −50.2 dBc at tt and −47.6 dBc at slow_cold, 3.7 and
+       6 dB worse than the static row, while the row and the model hold the quad static or settled.
+     - serious
+     - Found: a stiff ideal drive keeps the running channel within 1.6 to 2.6 dB of the static row at
+       every tested corner whatever its gap; the drawn buffers' PMOS-against-NMOS skew crossed at 0.95 V
+       at slow_cold and 1.375 V at slow_hot; Q's common mode carries 5 to 15 mV of second-order products
+       that the running quad feels. Fixed in part: weak cross-coupled inverters between the buffer
+       chains, so both last stages switch together; rows for the gap (≤ 5%) and the overlap (≤ 12%).
+       The slow corners are still more than 2 dB off (doc/running_lo.rst), listed in signoff/pending.
+     - ``make im3-running CORNER=c``, recorded at the five corners in doc/running_lo.rst
+   * - L13
+     - The quad's noise estimate counted only the static on-switch, not the white current noise at Q
+       commuted by the LO's odd harmonics.
+     - moderate
+     - The estimate takes Q's own current transfer to the load at 2n·f_LO (n = 1 to 7) from an ``.ac``
+       run, folds the image and the harmonics with it (π²/4 − 1 of the white share for a square wave,
+       weighted by that transfer), and adds the switches' own noise at 2·f_LO. Q's capacitance passes
+       2.4% of the current at 2·f_LO at tt, so the folded share is 0.35 nV/√Hz; the switch term makes
+       the estimate 4.2 nV/√Hz at tt, an upper bound.
+     - ``noise`` prints ``mixer_estimate_nv`` and its parts at every corner at 125 C

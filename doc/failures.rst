@@ -332,11 +332,64 @@ Model agreement
      from 0.5 to 4.5 µs, so it is no settling; the filter's own products, added in phase, would be up
      to 1.0 dB of it at fast_cold and 1.5 dB at tt.
 
+  7. The cross-coupled LO buffers and the merged extraction's area sums (commit a21a8b9's circuits,
+     ``signoff sim signoff/dumtanh.toml model`` at the five corners): 0.05 to 2.45 dB (fast_cold 2.25,
+     fast_hot 2.45). Holding Q's common mode with an ideal clamp does not bring the static two-tone
+     toward the model (fast_cold −55.10 dBc without the clamp and −54.73 with it, fast_hot −52.68 and
+     −51.11, hand runs), so Q's common mode is not what the DC sweep misses there.
+
   Cause: at the fast corners the running quad's conversion expands slightly with level while the quad
   held static converts linearly, so the transistors' static-quad IM3, the row's reference, is worse than
   the running channel that the model is fitted to; and the static two-tone adds products at 4 and 6 MHz
   that a DC sweep cannot see, the filter's among them.
   The row stays in ``signoff/pending`` with these figures.
+
+Layout: junction areas of the merged devices
+  Magic's merged extraction wrote one finger's drain and source areas on each merged device and
+  multiplied them by its m, so fingers beside a dummy or at an array's edge set the whole device. Twins
+  came out unequal (the doublet's XM3 with 1.45 µm² of source per finger against XM2's 0.725) and the
+  quad's OUTP carried 11.40 µm² of junction against 14.88 µm² at OUTN, an imbalance that only the
+  simulated netlist had. The merged netlist now takes each device's areas and perimeters as the sums
+  over its fingers in Magic's unmerged extraction, divided by m: OUTP and OUTN carry 9.66 µm² each, as
+  the unmerged netlist does (``tests/extract.test`` checks the sums).
+
+LO buffers drawn: power and the switch gap
+  The drawn buffer pair takes 3.41 mW at tt against 2.68 mW on its schematic, for the wires of its inner
+  nodes (6.8 fF on each stage-1 output, 12.6 fF on each stage-2 output, extracted). The 33 fF wire
+  capacitors on G came out, since the buffers abut the quad. The channel then took 34.92 mW at tt, and
+  at slow_cold both switch pairs were off for 11.48% of the cycle, over the 10% row (``signoff sim
+  signoff/dumtanh.toml gain``, commit eb0c2ad). The cross-coupled pair of the next note closes the
+  gap to 0.76% and costs 0.54 mW: 35.46 mW at tt.
+
+IM3 through the running LO
+  With the LO running the two tones read −50.2 dBc at tt and −47.6 dBc at slow_cold on commit 1c36028,
+  and −43.90 dBc at slow_hot with the drawn buffers (hand runs, doc/running_lo.rst), against −52.75 to
+  −54.79 dBc from the static row. Cause: a stiff ideal gate drive (pulses behind 10 Ω) keeps every
+  tested corner within 1.6 to 2.6 dB of the static row whatever its gap, and a 200 Ω drive costs 3 dB,
+  so the loss is in the buffers. Their skew, built from the PMOS against the NMOS of each stage, crossed
+  at 0.95 V at slow_cold and 1.375 V at slow_hot; and Q's common mode carries 5 to 15 mV of the two
+  tones' second-order products, which the running quad feels at ss. Attempts (doc/running_lo.rst):
+
+  1. The gap at slow_cold closed by a stronger last PMOS, by VCMQ at 2/10 of VDD, and by both: at most
+     1.05 dB (−49.83 dBc). Stages 1 and 2 twice as wide opened the gap to 16.9% (−47.25 dBc); stages 2
+     and 3 twice as wide left the gates stuck, since stage 1 could not drive stage 2.
+  2. Weak inverters cross-coupled between the chains' stage-2 outputs, so both last stages switch
+     together: the crossing moved to 1.16 V at slow_cold and 1.31 V at slow_hot and IM3 rose by 0.4 to
+     1.2 dB at every corner. Kept.
+  3. On top of 2, the last stage's ratio both ways, every stage twice as wide, VCMQ at 0.25 VDD, and
+     3.8 pF more at each Q: none better than 0.8 dB at slow_hot, and twice the drive costs 2 mW that the
+     power row does not have. An ideal clamp of Q's common mode gives 1.8 dB at slow_cold and 3.4 dB at
+     slow_hot; that is where the rest lies.
+
+  The recorded runs at the five corners are in doc/running_lo.rst; the slow corners stay more than 2 dB
+  off the static row and stand in ``signoff/pending``.
+
+Noise estimate: white noise at Q
+  The first estimate of the quad's folded noise assumed that the white current noise at Q reaches the
+  load equally at every harmonic of the LO, and read 17.7 nV/√Hz at tt and 125 C, which added to
+  ``input_nv`` would fail the noise row. Q's capacitance passes 2.4% of a current injected at Q at
+  2·f_LO and 0.5% at 14·f_LO (``.ac`` in the noise bench), so the folded share is 0.35 nV/√Hz; the
+  estimate now takes that transfer from the same run.
 
 Still open
   At ff, 1.62 V and 125 C, a crossing outside the locked corners, ota2's PMOS cascodes reached −6.8 mV of
