@@ -10,7 +10,7 @@ production.
 ```
  INP,INN ─> lowpass_filter ─F─> doublet ─D─> fold (PMOS CG) ─Q─> mixer_quad ─> OUTP,OUTN ─> 100 Ω ‖ 0.25 pF
             ota, ota            │ PMOS loads    NMOS sinks          │ gates G
-            (Tow-Thomas)        │ ^ load_cmfb senses Q              lo_buffer x2 <─ LOP, LON
+            (Tow-Thomas)        │ ^ load_cmfb senses Q              lo_buffer pair <─ LOP, LON
                                 └─ offset_dac at D <─ TRIM[5:0], drive from a replica of both pairs
  bias: reference core (PTAT pair held by an amplifier + VBE copy, I ≈ V_BG / R) for the doublet, load_cmfb,
        offset_dac and three quarters of the OTAs; constant-gm core for the OTAs' last quarter;
@@ -29,8 +29,11 @@ ratio times a bandgap voltage. The filter's OTAs take three quarters of their cu
 reference and a quarter from a constant-gm core, which keeps their current, and so their linear range, at
 the cold corners, and the filter runs at an impedance level that leaves each OTA a loop gain of its own.
 
-The doublet and the mixer quad are drawn in Magic (`layout/`) and every channel row is simulated with their
-extracted netlists (capacitance only); the filter, bias, load CM amplifier, DAC and LO buffers stay schematic.
+The doublet, the mixer quad and the LO buffer pair are drawn in Magic (`layout/`), and every channel row
+is simulated with their extracted netlists (capacitance only); the filter, bias, load CM amplifier and DAC
+stay schematic. The LO buffers are two chains of three inverters, one for each phase, with weak
+inverters cross-coupled between the chains' stage-2 outputs, so that both last stages switch together
+and the gates cross near one level over process and temperature.
 
 ## Results
 
