@@ -381,8 +381,9 @@ IM3 through the running LO
      power row does not have. An ideal clamp of Q's common mode gives 1.8 dB at slow_cold and 3.4 dB at
      slow_hot; that is where the rest lies.
 
-  The recorded runs at the five corners are in doc/running_lo.rst; the slow corners stay more than 2 dB
-  off the static row and stand in ``signoff/pending``.
+  The record at the five corners (doc/running_lo.rst, commit a21a8b9's circuits) reads 2.22 dB off the
+  static row at tt, 4.44 at slow_cold, 8.43 at slow_hot (−44.32 dBc) and 2.72 at fast_hot, and 1.21 dB better than it at fast_cold;
+  the item stands in ``signoff/pending``.
 
 Noise estimate: white noise at Q
   The first estimate of the quad's folded noise assumed that the white current noise at Q reaches the
@@ -390,6 +391,34 @@ Noise estimate: white noise at Q
   ``input_nv`` would fail the noise row. Q's capacitance passes 2.4% of a current injected at Q at
   2·f_LO and 0.5% at 14·f_LO (``.ac`` in the noise bench), so the folded share is 0.35 nV/√Hz; the
   estimate now takes that transfer from the same run.
+
+Mismatch dies at tt
+  The five fixed-seed dies of the trim rows carry raw input offsets of only −1.14 to −0.50 mV at tt. A
+  15-die run (``make trim CORNER=tt DIE=15`` on commit a21a8b9's circuits, outside CI, 36 minutes on a
+  loaded 8-core machine) spreads them wider, and every die holds:
+
+  ====  =========  ==========  ====  ============  ===========
+  die   raw mV     before dB   code  after dB      held dB
+  ====  =========  ==========  ====  ============  ===========
+  1     −0.752     49.07       31    57.84         55.71
+  2     −1.033     46.07       31    73.29         69.38
+  3     −0.510     51.71       32    51.71         51.50
+  4     −1.107     44.95       31    61.63         59.07
+  5     −0.637     50.22       31    54.91         53.58
+  6     −3.308     35.68       29    59.50         57.98
+  7     0.303      57.67       32    57.67         56.45
+  8     −1.954     40.38       30    64.43         63.08
+  9     −0.512     51.65       31    52.78         52.52
+  10    3.862      34.25       36    57.07         52.15
+  11    −1.526     42.41       30    53.15         51.25
+  12    −2.322     38.61       30    56.42         54.58
+  13    1.774      41.00       34    64.50         64.92
+  14    0.534      50.74       33    53.95         52.68
+  15    1.625      41.84       34    54.89         51.17
+  ====  =========  ==========  ====  ============  ===========
+
+  The raw offsets have σ = 1.80 mV (the review's 12 seeds gave 1.67 mV), and the widest die (10, 2.1σ)
+  holds 52.15 dB against the 33 dB row. Dies 1 to 5 have the seeds (1 to 5) of the sign-off's five dies.
 
 Still open
   At ff, 1.62 V and 125 C, a crossing outside the locked corners, ota2's PMOS cascodes reached −6.8 mV of

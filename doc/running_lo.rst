@@ -21,14 +21,41 @@ the rows ``switch_gap`` and ``switch_overlap`` hold them.
 Record
 ------
 
-RECORD_TABLE
+``make im3-running`` at the five corners (``signoff sim signoff/dumtanh.toml im3_running --corner
+tt,slow_cold,slow_hot,fast_cold,fast_hot``) on commit a21a8b9's circuits: the doublet, the quad and the
+cross-coupled LO buffers extracted, the rest schematic. The static row is the model bench's two-tone
+with the quad held static at code 32 (``im3_spice_dbc``) and the model's IM3 its ``im3_model_dbc``, both
+from ``signoff sim signoff/dumtanh.toml model`` on the same circuits. The tone is the carrier at
+f_LO ± 4 MHz.
+
+==========  ===========  ===========  ==========  ===========  ============  =======  ===========
+corner      running LO   quad static  difference  model        gap/overlap   tone mV  time points
+==========  ===========  ===========  ==========  ===========  ============  =======  ===========
+tt          −51.63 dBc   −53.85 dBc   2.22 dB     −55.76 dBc   overlap 5.6%  31.07    291,557
+slow_cold   −49.22       −53.66       4.44        −53.72       gap 0.6%      30.76    285,912
+slow_hot    −44.32       −52.75       8.43        −53.37       overlap 12.0% 23.29    259,213
+fast_cold   −56.00       −54.79       −1.21       −57.04       overlap 4.8%  37.50    355,293
+fast_hot    −49.70       −52.42       2.72        −54.87       overlap 7.5%  32.46    311,230
+==========  ===========  ===========  ==========  ===========  ============  =======  ===========
+
+The channel comes within 2 dB of the static row at fast_cold alone (1.2 dB better there), and at
+slow_hot it reads worse than the −45 dBc that the row asks of the static quad. The review's runs on
+commit 1c36028 gave −50.2 dBc at tt and −47.6 dBc at slow_cold, so the buffers of this commit gain 1.4
+and 1.6 dB there. The model, fitted to settled DC points with the LO running, is 1.0 dB (fast_cold) to
+9.0 dB (slow_hot) more optimistic than the running channel: at DC the load CM loop holds Q's common
+mode, and with the tones it does not (below). The
+gap and overlap shares here are taken over the record's window; the gain bench takes them over the first
+100 LO cycles from the operating point.
 
 Where the linearity goes
 ------------------------
 
-The hand runs below use the im3_running deck cut to 800 ns (300 ns to settle, a 500 ns window), which
-reads within 0.2 dB of the full run at tt (−50.02 against −50.2 dBc, the review's figure, on commit
-1c36028's netlists). Every run is on the extracted doublet and quad.
+The hand runs below use the im3_running deck cut to 800 ns (300 ns to settle, a 500 ns window) and
+compare changes with each other. At tt on commit 1c36028's netlists the cut run read −50.02 dBc
+against the review's −50.2 dBc from the full run, but the cut run with the cross-coupled pair added to
+the extracted buffers read −53.54 dBc where the full record of the drawn pair reads −51.63 dBc (overlap
+4.1% against 5.6%), so the cut runs' figures are not the record's. Every run is on the extracted doublet
+and quad.
 
 Ideal gate drives (pulse sources behind a resistor in place of the buffers, commit 1c36028's netlists):
 
@@ -70,10 +97,11 @@ fast_hot   1.352 V   overlap 5.4  −50.67    33.29
 Weak inverters cross-coupled between the two chains' stage-2 outputs make both last stages switch
 together, so the crossing follows one stage's ratio instead of three. With them (added to the same
 netlists) the crossing moved to 1.16 V at slow_cold and 1.31 V at slow_hot, and IM3 rose at every
-corner: tt −53.54, slow_cold −49.21, slow_hot −45.05, fast_cold −54.86 and fast_hot −50.37 dBc. They
-are in the drawn buffer.
+corner: tt −53.54, slow_cold −49.21, slow_hot −45.05, fast_cold −54.86 and fast_hot −50.37 dBc (cut
+runs). They are in the drawn buffer.
 
-The slow corners are still 4.5 (slow_cold) and 7.7 dB (slow_hot) off the static row. At those corners:
+In these cut runs the slow corners were still 4.5 (slow_cold) and 7.7 dB (slow_hot) off the static
+row, and in the record they are 4.4 and 8.4 dB off. At those corners:
 
 ===========  ==============================================  =================  =======
 corner       change (cross-coupled buffers unless said)       gap/overlap        IM3 dBc

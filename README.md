@@ -112,6 +112,28 @@ to 1.02 with its impedance (doc/failures.rst). The crossings of the specificatio
 locked corners are in doc/crossed_corners.rst. At ff, 1.62 V and 125 C ota2's cascodes reach 37.7 mV and
 the doublet tails 40.1 mV there, which stands open in `signoff/pending`.
 
+## Through the running LO
+
+The IM3 row holds the quad static; the channel is used with the LO running. `make im3-running CORNER=c`
+runs the specification's two tones through the running LO and reads IM3 on the RF output, the worse
+sideband. On commit a21a8b9's circuits (doublet, quad and LO buffers extracted):
+
+| corner | running LO | quad static | model |
+|---|---|---|---|
+| tt | −51.63 dBc | −53.85 dBc | −55.76 dBc |
+| slow_cold | −49.22 | −53.66 | −53.72 |
+| slow_hot | −44.32 | −52.75 | −53.37 |
+| fast_cold | −56.00 | −54.79 | −57.04 |
+| fast_hot | −49.70 | −52.42 | −54.87 |
+
+Only fast_cold comes within 2 dB of the static row; tt and fast_hot miss that by 0.2 and 0.7 dB, the
+slow corners by far, and at slow_hot the running channel reads worse than −45 dBc. With ideal gate drives
+(hand runs) the running channel stays within 1.6 to 2.6 dB of the static row at every tested corner, so
+the loss lies in the buffers' drive. The cross-coupled buffers gained 1.4 dB at tt and 1.6 dB at
+slow_cold over the review's runs, but at the slow corners the two tones' second-order products on Q's
+common mode, which the load CM loop (3.3 MHz) does not hold, still cost 4 to 8 dB. The item stands in `signoff/pending`; doc/running_lo.rst
+has the record and the hand runs behind the diagnosis.
+
 ## Behavioural model
 
 `model/` holds the real-number SystemVerilog model that Verilator builds: the filter as a biquad whose f0,
@@ -127,15 +149,19 @@ behind it, and where the model and the transistors part.
 
 ## Drawn core
 
-The doublet and the quad are each one Magic Tcl script (`layout/doublet.tcl`, `layout/mixer_quad.tcl`,
-sharing `layout/draw.tcl`) that places the kit's devices from Magic's generators with sizes as parameters and
+The doublet, the quad and the LO buffer pair are each one Magic Tcl script (`layout/doublet.tcl`,
+`layout/mixer_quad.tcl`, `layout/lo_buffer.tcl`, sharing `layout/draw.tcl`) that places the kit's devices from Magic's generators with sizes as parameters and
 wires them with straight metal and vias. In the doublet each 1:4 pair and its opposed twin share one
 common-centroid array with dummies at its ends; loads, tails, fold devices and sinks are common-centroid
 pairs. The quad is a cross-quad whose GP and GN run as a symmetric pair with VSS shields between them and
-OUTP and OUTN. `signoff/core.toml` (kind analog) passes DRC and LVS on both cells, catches the planted
-layout fault (`tests/faults/quad_gate_on_wrong_phase.patch`, M4's gate strap on the wrong phase), and holds
-one row on each cell alone. The capacitances come from `signoff extract signoff/core.toml` of each cell
-(2026-12-20), the areas from the core sign-off of the clean-clone run above:
+OUTP and OUTN. The LO buffers are two mirrored rows about one axis, the GP chain above and the GN chain
+below, with the cross-coupled pair between them; their sizes come from the schematic's netlist.
+`signoff/core.toml` (kind analog) passes DRC and LVS on the three cells, catches the planted layout fault
+(`tests/faults/quad_gate_on_wrong_phase.patch`, M4's gate strap on the wrong phase), and holds one row on
+each cell alone (`lo_edge`: the slowest 20 to 80% gate edge into the extracted quad at slow_cold, 37.5 ps
+against 60). The merged netlists keep each device's junction areas as the sums over its fingers. The
+doublet's and quad's capacitances come from `signoff extract signoff/core.toml` of each cell
+(2026-12-20), the LO buffer's from `make layout` on commit a21a8b9, the areas from the core sign-off:
 
 | item | figure |
 |---|---|
@@ -146,10 +172,13 @@ one row on each cell alone. The capacitances come from `signoff extract signoff/
 | OUT nets, extracted | OUTP, OUTN 15.32 fF each |
 | gate-to-output coupling | GP–OUTP 1.156, GP–OUTN 1.157, GN–OUTP 1.172, GN–OUTN 1.170 fF |
 | differential imbalance, (GP–OUTP + GN–OUTN) − (GP–OUTN + GN–OUTP) | −0.003 fF (aim under 0.5 fF) |
+| lo_buffer area | 21.76 × 32.97 µm (717.4 µm²) |
+| G nets in lo_buffer, extracted | GP 12.956 fF, GN 12.962 fF; stage-2 outputs 21.841 and 21.824 fF |
 
 The wire loads between blocks in `spice/dumtanh.spice` were re-estimated from these sizes at about
 0.15 fF/µm. The smallest MIM of the kit (about 33 fF with its periphery) stands for the short wires at D,
-Q, G and OUT, which is more than they are; F, about 150 µm from the filter, gets 48 fF.
+Q and OUT, which is more than they are; F, about 150 µm from the filter, gets 48 fF. G has none: the
+buffers abut the quad.
 
 ## Ports
 
@@ -178,7 +207,8 @@ make check    # netlists and layouts from source, the Tcl tests, then signoff ru
 `signoff/pending` misses at fast_cold and fast_hot only). `make check` prints the CPU seconds and the transient time points of every bench at its end
 (bench/cputime.tcl). `make layout` draws the core into `build/layout/`. `make corners`, `make trim CORNER=c
 DIE=n` (n mismatch dies; 0 gives one die without mismatch), `make headroom`, `make reltol` and `make
-timestep` run the longer sweeps and comparisons; the headroom bench feeds no row, so `signoff run` leaves
+timestep` run the longer sweeps and comparisons, and `make im3-running CORNER=c` the specification's two
+tones through the running LO (doc/running_lo.rst); the headroom bench feeds no row, so `signoff run` leaves
 it out and its target runs it. The crossings of the specification's ranges that the locked corners do not
 visit are run by hand with `signoff sim bench/crossed/crossed.toml BENCH --corner
 ff_low_hot,ff_hot_rc_high,ss_cold_rc_low` (doc/crossed_corners.rst). `make model` and `make acpr` run
@@ -190,7 +220,8 @@ The project needs `signoff`, the sign-off tool installed on this machine kind, t
 xschem, Magic, Verilator, Tcl 8.6 with tcllib and the sky130A kit under `$PDK_ROOT`. `.ci/run` checks for
 each of them and installs the Debian packages it uses. Only a run whose last line is `SIGNOFF PASS` is
 signed off. The channel's verdict is `SIGNOFF OPEN` while items stand in `signoff/pending`: the model's
-agreement with the transistors, the filter's own IM3 margin and the headroom at one crossed corner.
+agreement with the transistors, IM3 through the running LO against the static row, and the headroom at one
+crossed corner.
 
 ## Repository
 
@@ -199,7 +230,7 @@ agreement with the transistors, the filter's own IM3 margin and the headroom at 
 | `xschem/` | leaf cells (`ota`, `doublet`, `load_cmfb`, `offset_dac`, `mixer_quad`, `lo_buffer`, `bias`) and `lowpass_filter`, each drawn with wires |
 | `model/` | the behavioural model (`dumtanh_model.sv`), its Verilator bench with the I/Q receiver (`model_bench.sv`) and the fits (`fit.tcl`) |
 | `spice/` | `dumtanh.spice`, the channel, with estimated wire loads on the nets between blocks |
-| `layout/` | Magic Tcl scripts of the drawn core: `doublet.tcl`, `mixer_quad.tcl` and their shared `draw.tcl` |
+| `layout/` | Magic Tcl scripts of the drawn cells: `doublet.tcl`, `mixer_quad.tcl`, `lo_buffer.tcl` and their shared `draw.tcl` |
 | `bench/` | ngspice decks, their Tcl post scripts, the trim, stability, headroom and model command benches, `lib/` measurements |
 | `bench/core/` | the drawn cells' own benches (quad on-resistance, doublet Gm) |
 | `bench/crossed/` | the crossed-corner configuration, run outside CI |
@@ -207,4 +238,4 @@ agreement with the transistors, the filter's own IM3 margin and the headroom at 
 | `trim/` | `trim.tcl`, the production trim procedure |
 | `tests/` | Tcl tests; `cases/` holds inputs written here and `faults/` the planted faults |
 | `signoff/` | `dumtanh.toml`, `core.toml`, the copied locked limits, and `pending` |
-| `doc/` | design review, failure notes, headroom table, solver tolerances, crossed corners, the datasheet's template and generator (`gen/`) and its plots and layout pictures (`plots/`) |
+| `doc/` | design review, failure notes, headroom table, solver tolerances, crossed corners, IM3 through the running LO, the datasheet's template and generator (`gen/`) and its plots and layout pictures (`plots/`) |
