@@ -102,7 +102,25 @@ Runs made to find where the difference comes from (by hand, with the same header
   own DC curve (−54.79 dBc), in windows from 0.5 to 4.5 µs alike; the filter's own products, added in
   phase, could be up to 1.0 dB of that.
 
-Six attempts are recorded in the failure notes (model agreement). The row stays in ``signoff/pending``.
+With the cross-coupled LO buffers and the merged extraction's area sums (``signoff sim
+signoff/dumtanh.toml model`` at the five corners on commit a21a8b9's circuits) the figures are:
+
+===========  ===============  ================  ==========  ====================
+corner       transistors      model             difference  running LO (record)
+===========  ===============  ================  ==========  ====================
+tt           −53.85 dBc       −55.76 dBc        1.91 dB     −51.63 dBc
+slow_cold    −53.66           −53.72            0.05        −49.22
+slow_hot     −52.75           −53.37            0.62        −44.32
+fast_cold    −54.79           −57.04            2.25        −56.00
+fast_hot     −52.42           −54.87            2.45        −49.70
+===========  ===============  ================  ==========  ====================
+
+The last column is the two tones through the running LO (doc/running_lo.rst). The model is fitted with
+the LO running, but to settled DC points, at which the load CM loop holds Q's common mode; with the
+tones it carries their second-order products, and the running quad turns them into IM3. So the model is
+1.0 to 9.0 dB more optimistic than the running channel, further from it than from the static row.
+
+Seven attempts are recorded in the failure notes (model agreement). The row stays in ``signoff/pending``.
 
 Filter corner
 -------------
