@@ -117,7 +117,8 @@ fast_hot     −52.42           −54.87            2.45        −49.70
 
 The last column is the two tones through the running LO (doc/running_lo.rst). The model is fitted with
 the LO running, but to settled DC points, at which the load CM loop holds Q's common mode; with the
-tones it carries their second-order products, and the running quad turns them into IM3. So the model is
+tones it carries their second-order products, which the running quad turns partly into IM3 (an ideal
+clamp of Q's common mode recovers 1.8 and 3.4 dB at slow_cold and slow_hot, hand runs). So the model is
 1.0 to 9.0 dB more optimistic than the running channel, further from it than from the static row.
 
 Seven attempts are recorded in the failure notes (model agreement). The row stays in ``signoff/pending``.
