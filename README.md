@@ -37,73 +37,70 @@ and the gates cross near one level over process and temperature.
 
 ## Results
 
-Every figure below comes from the whole sign-off of a clean clone, `bash .ci/run` on commit 7d6deda of
-2026-12-20 with an empty HOME (`make check`: `signoff run signoff/core.toml`, then `signoff run
+Every figure below comes from the whole sign-off of a clean clone, `bash .ci/run` on commit 5ed4343 of
+2026-12-21 with an empty HOME (`make check`: `signoff run signoff/core.toml`, then `signoff run
 signoff/dumtanh.toml`), which is also the run behind doc/datasheet.rst (`make datasheet`, with the table at
-every corner and the plots). Later commits change documents only; the clean-clone run of f7acc1d gave
-the same figures within one unit of the last digit shown (conversion gain at tt −9.711 against −9.710 dB,
-agreement at tt 1.412 against 1.411 dB). Every channel row simulates the doublet
-and the quad from their extracted layouts (capacitance only) and the filter, bias, load CM amplifier, DAC
-and LO buffers as schematic; signoff labels such a partly drawn channel "on the schematic". The model rows
-come from the behavioural model fitted at each corner to that channel (doc/model.rst). "Worst" is the
-worst corner or die; rows marked own are the project's, in `signoff/dumtanh.toml`.
+every corner and the plots). Later commits change documents only. Every channel row simulates the
+doublet, the quad and the LO buffers from their extracted layouts (capacitance only) and the filter, bias,
+load CM amplifier and DAC as schematic; signoff labels such a partly drawn channel "on the schematic". The
+model rows come from the behavioural model fitted at each corner to that channel (doc/model.rst). "Worst"
+is the worst corner or die; rows marked own are the project's, in `signoff/dumtanh.toml`.
 
 | row | limit | tt | worst | where | netlist |
 |---|---|---|---|---|---|
-| conversion gain, typical | ≥ −15 dB | −9.71 | −9.71 | tt | extracted core |
-| conversion gain | ≥ −15 dB | −9.71 | −12.09 | slow_hot | extracted core |
-| baseband IM3, worst of codes 0, 32, 63 | ≤ −45 dBc | −53.33 | −51.39 | slow_hot | extracted core |
-| baseband IM3 on the five mismatch dies at slow_cold (own row) | ≤ −45 dBc |  | −52.81 | slow_cold sample 2 | extracted core |
-| carrier leakage after trim, 15 dies | ≥ 40 dB | 52.17 to 78.25 | 51.98 | fast_hot sample 3 | extracted core |
-| carrier leakage, code held over V and T, 15 dies | ≥ 33 dB | 51.76 to 70.73 | 51.6 | slow_hot sample 3 | extracted core |
-| carrier leakage before trim, 15 dies | printed | 44.76 to 52.17 | 44.68 to 52.22 | fast_hot sample 4, slow_hot sample 3 | extracted core |
-| 25 mV edge die, after trim (own row) | ≥ 40 dB | 52.17 | 52.17 | tt | extracted core |
-| 25 mV edge die, code held (own row) | ≥ 33 dB | 47.31 | 47.31 | tt | extracted core |
+| conversion gain, typical | ≥ −15 dB | −9.99 | −9.99 | tt | extracted core |
+| conversion gain | ≥ −15 dB | −9.99 | −12.27 | slow_hot | extracted core |
+| baseband IM3, quad static, worst of codes 0, 32, 63 | ≤ −45 dBc | −53.28 | −51.34 | slow_hot | extracted core |
+| baseband IM3 on the five mismatch dies at slow_hot (own row) | ≤ −45 dBc |  | −51.27 | slow_hot sample 2 | extracted core |
+| carrier leakage after trim, 15 dies | ≥ 40 dB | 51.71 to 73.29 | 51.55 | slow_hot sample 3 | extracted core |
+| carrier leakage, code held over V and T, 15 dies | ≥ 33 dB | 51.50 to 69.38 | 51.33 | slow_hot sample 3 | extracted core |
+| carrier leakage before trim, 15 dies | printed | 44.95 to 51.71 | 44.85 to 51.71 | fast_hot sample 4, tt sample 3 | extracted core |
+| 25 mV edge die, after trim (own row) | ≥ 40 dB | 52.30 | 52.30 | tt | extracted core |
+| 25 mV edge die, code held (own row) | ≥ 33 dB | 47.51 | 47.51 | tt | extracted core |
 | DAC step, input-referred (own row) | 0.855 to 1.045 mV | 0.9993 | 0.9747 to 1.020 | slow_hot, fast_cold | extracted core |
 | DAC range, input-referred (own row) | ≥ 60 mV | 62.96 | 61.41 | slow_hot | extracted core |
-| DAC step from the trim fit, 15 dies | printed | 1.002 to 1.047 | 0.9916 to 1.054 | slow_hot sample 1, fast_hot sample 4 | extracted core |
-| input noise at 1 MHz, 125 C, worst code | ≤ 30 nV/√Hz | 26.54 | 28.21 | slow_hot temp=125 | extracted core |
-| quad's share of the noise (estimate) | printed | 0.07 | 0.094 | slow_hot temp=125 | extracted core |
-| filter loop phase margin | ≥ 55° | 64.65 | 60.04 | slow_cold | extracted core |
+| DAC step from the trim fit, 15 dies | printed | 1.002 to 1.047 | 0.9911 to 1.054 | slow_hot sample 1, fast_hot sample 4 | extracted core |
+| input noise at 1 MHz, 125 C, worst code | ≤ 30 nV/√Hz | 26.54 | 28.21 | ss at 125 C | extracted core |
+| quad's share of the noise (estimate) | printed | 4.21 | 4.64 | ss at 125 C | extracted core |
+| filter loop phase margin | ≥ 55° | 64.66 | 60.04 | slow_cold | extracted core |
 | filter OTA CM loop phase margin | ≥ 45° | 60.34 | 53.31 | fast_cold | extracted core |
-| transconductor CM loop phase margin | ≥ 45° | 65.99 | 64.01 | fast_cold | extracted core |
+| transconductor CM loop phase margin | ≥ 45° | 66.00 | 64.02 | fast_cold | extracted core |
+| reference core's amplifier loop phase margin (own row) | ≥ 45° | 88.63 | 88.61 | slow_hot | extracted core |
 | filter CM error, LO running | ≤ 50 mV | 10.97 | 17.47 | slow_cold | extracted core |
-| transconductor CM error, LO running | ≤ 50 mV | 3.717 | 6.657 | slow_cold | extracted core |
-| start-up settling (ramp, and both cores released from zero) | ≤ 20 µs | 7.904 | 9.298 | slow_hot | extracted core |
-| supply power | ≤ 36 mW | 34.52 | 34.52 | tt | extracted core |
-| both switch pairs off, share of the LO cycle (own row) | ≤ 10 % | 0 | 8.014 | slow_cold | extracted core |
-| model IM3 against the transistors' static-quad IM3 | ≤ 2 dB | 1.411 | 2.635 | fast_cold | model, fitted to the extracted core |
-| ACPR, 16-QAM multisine at 3 dB back-off (stretch) | ≤ −40 dBc | −64.77 | −61.21 | slow_cold | model, fitted to the extracted core |
+| transconductor CM error, LO running | ≤ 50 mV | 3.759 | 6.823 | slow_cold | extracted core |
+| start-up settling (ramp, and both cores released from zero) | ≤ 20 µs | 7.904 | 9.299 | slow_hot | extracted core |
+| supply power | ≤ 36 mW | 35.46 | 35.46 | tt | extracted core |
+| both switch pairs off, share of the LO cycle (own row) | ≤ 5 % | 0 | 0.757 | slow_cold | extracted core |
+| both switch pairs on, share of the LO cycle (own row) | ≤ 12 % | 5.485 | 11.77 | slow_hot | extracted core |
+| model IM3 against the transistors' static-quad IM3 | ≤ 2 dB | 1.909 | 2.454 | fast_hot | model, fitted to the extracted core |
+| ACPR, 16-QAM multisine at 3 dB back-off (stretch) | ≤ −40 dBc | −65.28 | −61.88 | slow_hot | model, fitted to the extracted core |
 | filter's −3 dB corner, fitted biquad (own row) | 8.49 to 17.05 MHz | 12.05 | 8.696 to 16.66 | slow_hot, fast_cold | schematic filter in the channel |
-| filter's own IM3 under the model's (own row) | ≥ 10 dB | 14.93 | 10.78 | slow_hot | extracted core and model |
+| filter's own IM3 under the model's (own row) | ≥ 10 dB | 14.41 | 10.53 | slow_hot | extracted core and model |
 
 One row misses and stands in `signoff/pending`: the model's IM3 agrees with the transistors within 2 dB
-at three corners (2.64 dB at fast_cold, 2.46 at fast_hot). Six attempts are in doc/failures.rst (model
-agreement). At the fast corners the fold's current compresses alike with the quad held static and with the
-LO running, but the running quad's conversion expands slightly with level, so the static-quad IM3 that the
-row compares against reads worse than the running channel that the model is fitted to. This landing took
-three quarters of the OTAs' current from the reference core, gave the reference's PTAT pair an amplifier
-(its current had read 12% low at slow_cold), ran the filter at 1.5 times its impedance and re-centred the
-DAC's step; the worst IM3 went from −48.6 to −51.4 dBc and the filter's own IM3 from 1.0 dB over the
-model's to at least 10.8 dB under it. The mismatch dies are not the dies of the earlier landing: the
-reference's new devices changed the order of the devices in the netlists, and with it each device's draw
-for a given seed; their raw offsets at tt run from −1.14 to −0.50 mV, against −3.37 to +2.46 mV before.
+at three corners (2.25 dB at fast_cold, 2.45 at fast_hot). Seven attempts are in doc/failures.rst (model
+agreement). This landing drew the LO buffers as one pair with weak cross-coupled inverters between the
+chains, took the drawn cells' junction areas as the sums over their fingers, and gave the reference core's
+loop a row. The conversion gain at tt fell from −9.71 to −9.99 dB and the power rose from 34.52 to
+35.46 mW, with the buffers' own wires and the cross-coupled pair; the switch gap at slow_cold fell from
+8.0% to 0.76%. The area sums alone moved the gain at tt by 0.01 dB and the static IM3 by 0.05 dB (doc/failures.rst).
+The 15-die trim at tt (doc/failures.rst, mismatch dies at tt) gives raw offsets of −3.31 to +3.86 mV
+(σ 1.80 mV), each die holding at least 51.17 dB.
 
-The quad's noise share is an estimate: the static
-quad's on-switch share from `.noise` times √2 for the two switch pairs that take turns, since ngspice has
-no periodic noise analysis. The 100 Ω load's own noise is left out of the noise row and printed apart as
-`load_nv`.
+The quad's noise share is an estimate, since ngspice has no periodic noise analysis: the static
+on-switch share from `.noise` times √2 for the two switch pairs that take turns, the switches' own noise
+at twice the LO frequency, and the white current noise at Q folded by the LO's image and odd harmonics,
+each weighted by Q's own current transfer to the load from an `.ac` run. It is an upper bound. The 100 Ω
+load's own noise is left out of the noise row and printed apart as `load_nv`.
 
-The sign-off simulates 2,000,774 transient time points (bench/cputime.tcl at the end of `make check`),
-34% of the 5.9 million counted at the first landing: 1.58 million in the 15 trim dies and the three edge
-dies (79%), 161,045 in the model bench at its five corners. The clean-clone run took 48 minutes of wall
-time on this 8-core machine with a few hand runs beside it; `time` gives 231 minutes of user CPU for the
-whole `.ci/run` (netlists, layout, Verilator, tests and both sign-offs). Spread over two cores that is
-about 115 minutes, at the edge of CI's 120, and a loaded machine does not fit it. The maximum step of the
-carrier runs is 8 ps and that of the IM3 runs 0.4 ns, each chosen by a recorded comparison
-(doc/reltol.rst); the step comparison of 1, 2, 4 and 8 ps was rerun on the channel with the extracted core
-and the reference's amplifier, and 8 ps moved no figure by more than 0.008 dB while cutting the trim runs'
-time points by 19%.
+The sign-off simulates 1,721,675 transient time points (bench/cputime.tcl at the end of `make check`),
+under the 2.0 million of the landing before: 1.31 million in the 15 trim dies and the three edge dies
+(76%), 157,978 in the model bench at its five corners. The clean-clone run took 62 minutes of wall time
+on this 8-core machine while `make typ`, the running-LO records and a few hand runs shared it; `time`
+gives 223 minutes of user CPU for the whole `.ci/run` (netlists, layout, Verilator, tests and both
+sign-offs), about 112 minutes over two cores, at the edge of CI's 120. The maximum step of the carrier
+runs is 8 ps and that of the IM3 runs 0.4 ns, each chosen by a recorded comparison (doc/reltol.rst).
+The running-LO record takes 259,213 to 355,293 time points a corner and stays outside CI.
 
 Figures of the project's own that no row holds: the headroom table (doc/headroom.rst, `make headroom` on
 the extracted core) keeps every stacked device at least 47.3 mV from saturation at the ±400 mV instants at
