@@ -351,7 +351,12 @@ Layout: junction areas of the merged devices
   quad's OUTP carried 11.40 µm² of junction against 14.88 µm² at OUTN, an imbalance that only the
   simulated netlist had. The merged netlist now takes each device's areas and perimeters as the sums
   over its fingers in Magic's unmerged extraction, divided by m: OUTP and OUTN carry 9.66 µm² each, as
-  the unmerged netlist does (``tests/extract.test`` checks the sums).
+  the unmerged netlist does (``tests/extract.test`` checks the sums). What moved, at tt, commit 17adbde
+  (the sums alone) against 1c36028 (``signoff sim signoff/dumtanh.toml gain``, ``im3 --samples 0`` and
+  ``trim --samples 0`` in clean clones): conversion gain −9.710 to −9.700 dB (the older figure from the
+  clean-clone run of f7acc1d); static IM3 at codes 0, 32 and 63 −53.33, −53.83 and −53.36 to −53.28,
+  −53.85 and −53.38 dBc; a die without mismatch trimmed to code 32 instead of 31, with 51.99 dB after
+  trim and 51.07 dB held against 52.13 and 51.15.
 
 LO buffers drawn: power and the switch gap
   The drawn buffer pair takes 3.41 mW at tt against 2.68 mW on its schematic, for the wires of its inner
