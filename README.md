@@ -103,7 +103,8 @@ runs is 8 ps and that of the IM3 runs 0.4 ns, each chosen by a recorded comparis
 The running-LO record takes 259,213 to 355,293 time points a corner and stays outside CI.
 
 Figures of the project's own that no row holds: the headroom table (doc/headroom.rst, `make headroom` on
-the extracted core) keeps every stacked device at least 47.3 mV from saturation at the ±400 mV instants at
+the extracted core of commit 7d6deda, not rerun on this landing's circuits, whose changes are at the LO
+buffers and the quad's junctions) keeps every stacked device at least 47.3 mV from saturation at the ±400 mV instants at
 every corner; the least, a doublet tail at slow_hot, is under the 50 mV aim since the filter's DC gain rose
 to 1.02 with its impedance (doc/failures.rst). The crossings of the specification's ranges outside the
 locked corners are in doc/crossed_corners.rst. At ff, 1.62 V and 125 C ota2's cascodes reach 37.7 mV and
