@@ -313,7 +313,7 @@ Severity is that of the failing case had the plan been built unchanged.
      - Through the running LO the two tones read −50.2 dBc at tt and −47.6 dBc at slow_cold, 3.7 and
        6 dB worse than the static row, while the row and the model hold the quad static or settled.
      - serious
-     - Found: a stiff ideal drive keeps the running channel within 1.6 to 2.6 dB of the static row at
+     - Found: a stiff ideal drive keeps the running channel within 2.4 dB of the static row (up to 4 dB better at tt) at
        every tested corner whatever its gap; the drawn buffers' PMOS-against-NMOS skew crossed at 0.95 V
        at slow_cold and 1.375 V at slow_hot; Q's common mode carries 5 to 15 mV of second-order products
        that the running quad feels. Fixed in part: weak cross-coupled inverters between the buffer

@@ -370,7 +370,7 @@ IM3 through the running LO
   With the LO running the two tones read −50.2 dBc at tt and −47.6 dBc at slow_cold on commit 1c36028,
   and −43.90 dBc at slow_hot with the drawn buffers (hand runs, doc/running_lo.rst), against −52.75 to
   −54.79 dBc from the static row. Cause: a stiff ideal gate drive (pulses behind 10 Ω) keeps every
-  tested corner within 1.6 to 2.6 dB of the static row whatever its gap, and a 200 Ω drive costs 3 dB,
+  tested corner within 2.4 dB of the static row (up to 4 dB better at tt) whatever its gap, and a 200 Ω drive costs 3 dB,
   so the loss is in the buffers. Their skew, built from the PMOS against the NMOS of each stage, crossed
   at 0.95 V at slow_cold and 1.375 V at slow_hot; and Q's common mode carries 5 to 15 mV of the two
   tones' second-order products, which the running quad feels at ss. Attempts (doc/running_lo.rst):

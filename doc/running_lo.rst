@@ -76,7 +76,7 @@ slow_hot      30 ps, 10 Ω                       gap 5.2      −51.16    26.12
 slow_hot      30 ps, 10 Ω, earlier crossing     overlap 2.0  −50.33    24.25
 ============  ================================  ===========  ========  =========
 
-A stiff gate drive keeps the running channel within 1.6 to 2.6 dB of the static row whatever its gap
+A stiff gate drive keeps the running channel within 2.4 dB of the static row (up to 4 dB better at tt) whatever its gap
 (1.5 to 12.3%), and an overlap costs more than a gap of the same share. A 200 Ω drive costs 3 dB at
 tt. So the loss lies in how the buffers hold the gates, not in the gap itself.
 

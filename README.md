@@ -126,7 +126,7 @@ sideband. On commit a21a8b9's circuits (doublet, quad and LO buffers extracted):
 
 Only fast_cold comes within 2 dB of the static row; tt and fast_hot miss that by 0.2 and 0.7 dB, the
 slow corners by far, and at slow_hot the running channel reads worse than −45 dBc. With ideal gate drives
-(hand runs) the running channel stays within 1.6 to 2.6 dB of the static row at every tested corner, so
+(hand runs) the running channel stays within 2.4 dB of the static row (up to 4 dB better at tt) at every tested corner, so
 the loss lies in the buffers' drive. The cross-coupled buffers gained 1.4 dB at tt and 1.6 dB at
 slow_cold over the review's runs, but at the slow corners the two tones' second-order products on Q's
 common mode, which the load CM loop (3.3 MHz) does not hold, still cost 4 to 8 dB. The item stands in `signoff/pending`; doc/running_lo.rst
