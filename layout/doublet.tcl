@@ -52,70 +52,7 @@ file mkdir build/layout
 cd build/layout
 snap internal
 
-set kit {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt pl sky130_fd_pr__pfet_01v8_lvt}
-array set unit {}
-array set count {}
-array set nets {}
-foreach {name type w l nf per terms} $devices {
-    set key ${type}_[expr {double($w) / $nf}]_${l}_$per
-    set key [string map {. p} $key]
-    if {![info exists unit($key)]} {
-        set unit($key) [unit_mos doublet_$key [dict get $kit $type] [expr {double($w) / $nf}] $l $per]
-    }
-    set devunit($name) $unit($key)
-    set count($name) [expr {$nf / $per}]
-    if {$nf % $per} { error "$name: nf $nf is no multiple of $per" }
-    set nets($name) [dict create D [lindex $terms 0] G [lindex $terms 1] S [lindex $terms 2] B [lindex $terms 3]]
-}
-proc items {name {n ""}} {
-    global devunit count nets
-    if {$n eq ""} { set n $count($name) }
-    set out {}
-    for {set i 0} {$i < $n} {incr i} { lappend out [list ${name}_$i $devunit($name) $nets($name)] }
-    return $out
-}
-
-# Common centroid over R rows of K places: each place and its point mirror
-# hold the same device, so every device's centroid is the array's centre.
-# Places are handed out in the order of the largest share still owed.
-proc centroid {R K names} {
-    global count devunit nets
-    set total [expr {$R * $K}]
-    set half [expr {$total / 2}]
-    foreach n $names { set owed($n) [expr {$count($n) / 2}]; set full($n) $owed($n); set used($n) 0 }
-    set places [lrepeat $total -]
-    for {set p 0} {$p < $half} {incr p} {
-        # where rows would repeat, ties go round the names in an order that turns with each row
-        set r [expr {$K % [llength $names] ? 0 : $p / $K}]
-        set order [concat [lrange $names [expr {$r % [llength $names]}] end] [lrange $names 0 [expr {$r % [llength $names] - 1}]]]
-        set best ""; set bestf -1
-        foreach n $order {
-            if {$owed($n) == 0} continue
-            set f [expr {double($owed($n)) / $full($n)}]
-            if {$f > $bestf} { set best $n; set bestf $f }
-        }
-        if {$best eq ""} continue
-        incr owed($best) -1
-        lset places $p $best
-        lset places [expr {$total - 1 - $p}] $best
-    }
-    puts "centroid $names: [join [lmap r [lsearch -all [lrepeat $R x] x] {lrange $places [expr {$r * $K}] [expr {$r * $K + $K - 1}]}] { / }]"
-    set rows {}
-    for {set r 0} {$r < $R} {incr r} {
-        set row {}
-        for {set k 0} {$k < $K} {incr k} {
-            set n [lindex $places [expr {$r * $K + $k}]]
-            if {$n eq "-"} {
-                lappend row [list - $devunit([lindex $names 0]) {}]
-            } else {
-                lappend row [list ${n}_[incr used($n)] $devunit($n) $nets($n)]
-            }
-        }
-        lappend rows $row
-    }
-    return $rows
-}
-
+device_units doublet $devices
 # passive units
 set resitems {}
 foreach {name w l m ends} $resistors {
@@ -161,7 +98,7 @@ puts [format "doublet: %.2f x %.2f um" [expr {$bw * 0.005}] [expr {$bh * 0.005}]
 gds write doublet.gds
 # schematic names for the merged devices
 set kit_names {}
-foreach {name type w l nf per terms} $devices { lappend kit_names $name [dict get $kit $type] $terms }
+foreach {name type w l nf per terms} $devices { lappend kit_names $name [dict get $::kit_types $type] $terms }
 foreach {name w l m ends} $resistors { lappend kit_names $name sky130_fd_pr__res_high_po $ends }
 foreach {name w l m top bottom} $capacitors { lappend kit_names $name sky130_fd_pr__cap_mim_m3_1 [list $top $bottom] }
 merged_netlist doublet $kit_names

@@ -505,3 +505,93 @@ proc schematic_names {text names} {
     }
     return [join $out \n]
 }
+
+# ---- arrays of units from a device table (doublet and the blocks after it) ----
+# devices: {NAME type W L nf per {D G S B}}, type a key of ::kit_types, per the
+# fingers in one unit. Fills the globals devunit, count and nets by device name.
+set ::kit_types {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt}
+proc device_units {prefix devices} {
+    global devunit count nets
+    foreach {name type w l nf per terms} $devices {
+        set key ${type}_[expr {double($w) / $nf}]_${l}_$per
+        set key [string map {. p} $key]
+        if {![info exists ::unit($key)]} {
+            set ::unit($key) [unit_mos ${prefix}_$key [dict get $::kit_types $type] [expr {double($w) / $nf}] $l $per]
+        }
+        set devunit($name) $::unit($key)
+        set count($name) [expr {$nf / $per}]
+        if {$nf % $per} { error "$name: nf $nf is no multiple of $per" }
+        set nets($name) [dict create D [lindex $terms 0] G [lindex $terms 1] S [lindex $terms 2] B [lindex $terms 3]]
+    }
+}
+
+proc items {name {n ""}} {
+    global devunit count nets
+    if {$n eq ""} { set n $count($name) }
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out [list ${name}_$i $devunit($name) $nets($name)] }
+    return $out
+}
+
+# Common centroid over R rows of K places: each place and its point mirror
+# hold the same device, so every device's centroid is the array's centre.
+# Places are handed out in the order of the largest share still owed.
+proc centroid {R K names} {
+    global count devunit nets
+    set total [expr {$R * $K}]
+    set half [expr {$total / 2}]
+    foreach n $names { set owed($n) [expr {$count($n) / 2}]; set full($n) $owed($n); set used($n) 0 }
+    set places [lrepeat $total -]
+    for {set p 0} {$p < $half} {incr p} {
+        # where rows would repeat, ties go round the names in an order that turns with each row
+        set r [expr {$K % [llength $names] ? 0 : $p / $K}]
+        set order [concat [lrange $names [expr {$r % [llength $names]}] end] [lrange $names 0 [expr {$r % [llength $names] - 1}]]]
+        set best ""; set bestf -1
+        foreach n $order {
+            if {$owed($n) == 0} continue
+            set f [expr {double($owed($n)) / $full($n)}]
+            if {$f > $bestf} { set best $n; set bestf $f }
+        }
+        if {$best eq ""} continue
+        incr owed($best) -1
+        lset places $p $best
+        lset places [expr {$total - 1 - $p}] $best
+    }
+    puts "centroid $names: [join [lmap r [lsearch -all [lrepeat $R x] x] {lrange $places [expr {$r * $K}] [expr {$r * $K + $K - 1}]}] { / }]"
+    set rows {}
+    for {set r 0} {$r < $R} {incr r} {
+        set row {}
+        for {set k 0} {$k < $K} {incr k} {
+            set n [lindex $places [expr {$r * $K + $k}]]
+            if {$n eq "-"} {
+                lappend row [list - $devunit([lindex $names 0]) {}]
+            } else {
+                lappend row [list ${n}_[incr used($n)] $devunit($n) $nets($n)]
+            }
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+
+# MOS devices of a schematic netlist: name -> {model D G S B W L nf m}
+proc netlist_devices {file} {
+    set f [open $file]
+    set text [string map {"\n+" " "} [read $f]]
+    close $f
+    set devices [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![regexp {^X(M\S+)} [lindex $words 0] -> name]} continue
+        lassign [lrange $words 1 5] d g s b model
+        if {![string match *fet* $model]} continue
+        foreach key {W L nf} {
+            if {![regexp "(?:^| )$key=(\[0-9.e+-\]+)" $line -> value($key)]} { error "$name: no $key" }
+        }
+        set m 1
+        regexp {(?:^| )m=([0-9]+)} $line -> m
+        dict set devices $name [list $model $d $g $s $b $value(W) $value(L) $value(nf) $m]
+    }
+    return $devices
+}

@@ -16,24 +16,6 @@
 source layout/draw.tcl
 set port_order {LOP LON GP GN VDD VSS}
 
-# devices of the schematic netlist: name -> {model D G S B W L nf}
-proc netlist_devices {file} {
-    set f [open $file]
-    set text [string map {"\n+" " "} [read $f]]
-    close $f
-    set devices [dict create]
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![regexp {^X(M\S+)} [lindex $words 0] -> name]} continue
-        lassign [lrange $words 1 5] d g s b model
-        if {![string match *fet* $model]} continue
-        foreach key {W L nf} {
-            if {![regexp "(?:^| )$key=(\[0-9.e+-\]+)" $line -> value($key)]} { error "$name: no $key" }
-        }
-        dict set devices $name [list $model $d $g $s $b $value(W) $value(L) $value(nf)]
-    }
-    return $devices
-}
 
 # stages from an input to an output port: one pfet and one nfet on each gate net
 proc chain {devices input output} {
