@@ -94,7 +94,7 @@ datasheet-run:
 	@test -d $(RUN) || { echo "make datasheet: no signoff run in $(RUN) (make check, or signoff run $(CONFIG))"; exit 1; }
 
 # drawn cells from their Magic scripts
-LAYOUTS := mixer_quad doublet lo_buffer
+LAYOUTS := mixer_quad doublet lo_buffer ota lowpass_filter offset_dac load_cmfb bias
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 layout: $(LAYOUTS:%=build/layout/%.gds)
@@ -105,8 +105,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep -q '^$*: ' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
 	@grep '^$*: ' build/layout/$*.log
 
-# the buffers' sizes come from their schematic
+# sizes read from the schematics; the filter places the drawn OTA
 build/layout/lo_buffer.gds: build/xschem/lo_buffer.spice
+build/layout/offset_dac.gds: build/xschem/offset_dac.spice
+build/layout/ota.gds: build/xschem/ota.spice
+build/layout/lowpass_filter.gds: build/layout/ota.gds build/xschem/lowpass_filter.spice
+build/layout/load_cmfb.gds: build/xschem/load_cmfb.spice
+build/layout/bias.gds: build/xschem/bias.spice
 
 clean:
 	rm -rf build

@@ -1,6 +1,5 @@
 * dumtanh offset DAC step and range, static channel with the quad held
 .include ../spice/dumtanh.spice
-.include ../build/xschem/lowpass_filter.spice
 .param code=32 vin=0
 
 * supply

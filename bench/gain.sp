@@ -1,6 +1,5 @@
 * dumtanh conversion gain, power and common modes, 200 mV DC in, 100 LO cycles
 .include ../spice/dumtanh.spice
-.include ../build/xschem/lowpass_filter.spice
 .param flo=2.4e9 vin=0.2 code=32
 * maximum time step, also of the trim runs; doc/reltol.rst compares 1, 2, 4 and 8 ps
 .param tmax=8p

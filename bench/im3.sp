@@ -1,6 +1,5 @@
 * dumtanh baseband IM3, two 200 mV tones at 4 and 6 MHz, quad held static, codes 0, 32 and 63
 .include ../spice/dumtanh.spice
-.include ../build/xschem/lowpass_filter.spice
 .param code=32
 
 * supply

@@ -1,6 +1,5 @@
 * dumtanh two-tone IM3 through the running LO, 200 mV at 4 and 6 MHz, code 32
 .include ../spice/dumtanh.spice
-.include ../build/xschem/lowpass_filter.spice
 .param flo=2.4e9 code=32
 * the carrier runs' maximum step (doc/reltol.rst)
 .param tmax=8p

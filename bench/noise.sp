@@ -1,7 +1,6 @@
 * dumtanh input-referred noise at 1 MHz, quad static, at trim codes 0, 32 and 63;
 * then the quad's transfers at the LO's harmonics for the running quad's estimate
 .include ../spice/dumtanh.spice
-.include ../build/xschem/lowpass_filter.spice
 .param code=32
 
 * supply

@@ -1,6 +1,5 @@
 * dumtanh start-up: 1 us supply ramp, and both bias cores released from zero current at full supply
 .include ../spice/dumtanh.spice
-.include ../build/xschem/lowpass_filter.spice
 
 * ramped copy
 vdd1 vdd1 0 pwl(0 0 1u {vdd})

@@ -176,13 +176,42 @@ proc unit_mos {cell type w l nf} {
     # bars long enough for both anchors; ring side widened for a via
     paint_box metal2 $dx1 $dy1 [expr {max($dx2, $xs + 40)}] $dy2
     paint_box metal2 $sx1 $sy1 [expr {max($sx2, $xs + 40)}] $sy2
-    save $cell
-    return [dict create cell $cell bbox [list $bx1 $by1 $bx2 $by2] well [string match *pfet* $type] \
+    set yb [expr {($ry1 + $ry2) / 2}]
+    set u [dict create cell $cell bbox [list $bx1 $by1 $bx2 $by2] well [string match *pfet* $type] \
         terms [dict create \
             G [list [expr {($cx1 + $cx2) / 2}] [expr {$gy2 - 32}] metal1] \
             D [list $xd [expr {($dy1 + $dy2) / 2}] metal2] \
             S [list $xs [expr {($sy1 + $sy2) / 2}] metal2] \
-            B [list $xb [expr {($ry1 + $ry2) / 2}] metal1]]]
+            B [list $xb $yb metal1]]]
+    # one finger too narrow for the bars: a via on each strip's middle instead
+    if {[um [expr {$w / 2.0}]] - 36 < 52} {
+        if {$nf != 1} { error "$cell: $nf fingers $w wide" }
+        box values -100000 -100000 100000 100000
+        erase via1
+        erase metal2
+        lassign [dict get $g strips] xsrc xdrn
+        set h [expr {max(32, [um [expr {$w / 2.0}]])}]
+        foreach x [list $xsrc $xdrn] {
+            paint_box metal1 [expr {$x - 30}] -$h [expr {$x + 30}] $h
+            paint_box via1 [expr {$x - 26}] -26 [expr {$x + 26}] 26
+        }
+        set xb [expr {($xsrc + $xdrn) / 2}]
+        dict set u terms D [list $xdrn 0 metal2]
+        dict set u terms S [list $xsrc 0 metal2]
+        dict set u terms B [list $xb $yb metal1]
+    }
+    # a unit narrower than its three anchors: a metal1 tab carries the ring out to the bulk anchor
+    set ring [lmap r [mag_rects ${cell}_dev.mag metal1] {
+        if {[lindex $r 1] > $yb + 30 || [lindex $r 3] < $yb - 30} continue
+        set r
+    }]
+    lassign [bbox_of $ring] - tab1 ringx tab2
+    if {$xb + 30 > $ringx} {
+        paint_box metal1 [expr {$ringx - 60}] $tab1 [expr {$xb + 30}] $tab2
+        dict set u bbox [list $bx1 $by1 [expr {max($bx2, $xb + 40)}] $by2]
+    }
+    save $cell
+    return $u
 }
 
 # res_high_po unit, turned to lie along x: terminals A (left end) and Z (right end)

@@ -184,10 +184,10 @@ proc headroom::assign {devices roles} {
     return $assigned
 }
 
-# The channel and the level above the leaf cells, in the order the deck includes them
+# The channel above the leaf cells
 proc headroom::channel_files {} {
     variable root
-    list [file join $root spice dumtanh.spice] [file join $root build xschem lowpass_filter.spice]
+    list [file join $root spice dumtanh.spice]
 }
 
 # Sweep deck with the margin of every device written to results.txt

@@ -71,7 +71,7 @@ proc simulate {name deck {extra {}} {control {}}} {
     }
     set lines [list "* model bench run $name" \
         ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
-        ".include $root/spice/dumtanh.spice" ".include $root/build/xschem/lowpass_filter.spice" \
+        ".include $root/spice/dumtanh.spice" \
         {*}[lrange $body 1 end] {*}$extra]
     if {[info exists env(DUMTANH_RELTOL)]} {
         lappend lines ".options reltol=$env(DUMTANH_RELTOL)"

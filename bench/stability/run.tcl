@@ -97,7 +97,7 @@ set cmfb_ports [ports $cells load_cmfb]
 
 # filter: both OTA outputs and each OTA's CM control
 set breaks {}
-set filter [subckt_lines [slurp [file join $root build xschem lowpass_filter.spice]] lowpass_filter]
+set filter [subckt_lines $cells lowpass_filter]
 set filter [break_ports $filter ota [lsearch -exact $ota_ports OUTP] p]
 set filter [break_ports $filter ota [lsearch -exact $ota_ports OUTN] n]
 set filter [break_ports $filter ota [lsearch -exact $ota_ports CMO] c]
@@ -129,6 +129,14 @@ lset reference end ".ends bias_broken"
 set channel [lmap line $channel {regsub -nocase {^(xbias\s.*\s)bias$} $line {\1bias_broken}}]
 if {[llength [lsearch -all -regexp $channel {bias_broken$}]] != 1} {
     puts stderr "stability: no instance xbias of bias in the channel"
+    exit 1
+}
+# the broken filter beside the netlist's own
+lset filter 0 [regsub -nocase {^(\.subckt\s+)lowpass_filter\M} [lindex $filter 0] {\1lowpass_filter_broken}]
+lset filter end ".ends lowpass_filter_broken"
+set channel [lmap line $channel {regsub -nocase {^(xfilter\s.*\s)lowpass_filter$} $line {\1lowpass_filter_broken}}]
+if {[llength [lsearch -all -regexp $channel {lowpass_filter_broken$}]] != 1} {
+    puts stderr "stability: no instance xfilter of lowpass_filter in the channel"
     exit 1
 }
 
