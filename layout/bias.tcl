@@ -99,18 +99,6 @@ proc unit_pnp {cell type} {
 # sizes from the schematic; widths per finger on the 10 nm grid (the
 # generator centres each finger)
 set schematic [netlist_devices build/xschem/bias.spice]
-set kinds [dict create {*}[lreverse $::kit_types]]
-set devices {}
-set offgrid {}
-dict for {name dev} $schematic {
-    lassign $dev model d g s b w l nf m
-    if {$m != 1} { error "$name: m $m" }
-    set wf [expr {round(double($w) / $nf * 100.0) / 100.0}]
-    if {abs($wf * $nf - $w) > 1e-3 * $w} { error "$name: W $w nf $nf" }
-    if {abs($wf * $nf - $w) > 1e-9} { lappend offgrid "$name [format %.3f [expr {$wf * $nf}]]" }
-    lappend devices $name [dict get $kinds $model] [expr {$wf * $nf}] $l $nf [dict get $per $name] [list $d $g $s $b]
-}
-if {[lsort [dict keys $per]] ne [lsort [dict keys $schematic]]} { error "devices [dict keys $schematic], units for [dict keys $per]" }
 set f [open build/xschem/bias.spice]
 set text [read $f]
 close $f
@@ -125,7 +113,7 @@ file mkdir build/layout
 cd build/layout
 snap internal
 
-device_units bias $devices
+device_units bias [schematic_table $schematic $per]
 set resunit {}
 foreach {name w l ends} $resistors {
     set key res_[string map {. p} ${w}_$l]
@@ -157,7 +145,6 @@ save bias
 select top cell
 lassign [box size] bw bh
 set size [format "bias: %d devices, %.2f x %.2f um" [expr {[dict size $schematic] + [llength $resistors] / 4 + [llength $pnps] / 3}] [expr {$bw * 0.005}] [expr {$bh * 0.005}]]
-if {[llength $offgrid]} { append size ", drawn W [join $offgrid {, }]" }
 gds write bias.gds
 set names {}
 dict for {name dev} $schematic { lappend names $name [lindex $dev 0] [lrange $dev 1 4] }

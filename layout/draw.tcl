@@ -554,6 +554,26 @@ proc device_units {prefix devices} {
     }
 }
 
+# The device_units table of a schematic's MOS devices (netlist_devices): m
+# copies become more fingers, and each finger's width is rounded to 0.01 um,
+# since the generator centres each finger on the grid. per: fingers per unit
+# by device name, for every device.
+proc schematic_table {schematic per} {
+    set kinds [dict create {*}[lreverse $::kit_types]]
+    if {[lsort [dict keys $schematic]] ne [lsort [dict keys $per]]} {
+        error "fingers per unit for [lsort [dict keys $per]], schematic has [lsort [dict keys $schematic]]"
+    }
+    set table {}
+    dict for {name dev} $schematic {
+        lassign $dev model d g s b w l nf m
+        set fw [expr {round(100.0 * $w / $nf) / 100.0}]
+        if {abs($fw * $nf - $w) > 0.002 * $w} { error "$name: finger $fw um for W $w nf $nf" }
+        set fingers [expr {$nf * $m}]
+        lappend table $name [dict get $kinds $model] [expr {$fw * $fingers}] $l $fingers [dict get $per $name] [list $d $g $s $b]
+    }
+    return $table
+}
+
 proc items {name {n ""}} {
     global devunit count nets
     if {$n eq ""} { set n $count($name) }
@@ -569,7 +589,10 @@ proc centroid {R K names} {
     global count devunit nets
     set total [expr {$R * $K}]
     set half [expr {$total / 2}]
-    foreach n $names { set owed($n) [expr {$count($n) / 2}]; set full($n) $owed($n); set used($n) 0 }
+    foreach n $names {
+        if {$count($n) % 2} { error "centroid: $n has $count($n) units, no pair for the last" }
+        set owed($n) [expr {$count($n) / 2}]; set full($n) $owed($n); set used($n) 0
+    }
     set places [lrepeat $total -]
     for {set p 0} {$p < $half} {incr p} {
         # where rows would repeat, ties go round the names in an order that turns with each row

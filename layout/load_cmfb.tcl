@@ -15,20 +15,12 @@ set port_order {QCM VCMQ VCTRL IBN VDD VSS}
 source layout/draw.tcl
 
 set schematic [netlist_devices build/xschem/load_cmfb.spice]
-set kinds [dict create {*}[lreverse $::kit_types]]
-set devices {}
-dict for {name dev} $schematic {
-    lassign $dev model d g s b w l nf m
-    if {$m != 1} { error "$name: m $m" }
-    lappend devices $name [dict get $kinds $model] $w $l $nf [dict get $per $name] [list $d $g $s $b]
-}
-if {[lsort [dict keys $per]] ne [lsort [dict keys $schematic]]} { error "devices [dict keys $schematic], units for [dict keys $per]" }
 
 file mkdir build/layout
 cd build/layout
 snap internal
 
-device_units load_cmfb $devices
+device_units load_cmfb [schematic_table $schematic $per]
 cellname create load_cmfb
 load load_cmfb
 set gap 200
