@@ -163,13 +163,13 @@ test datasheet-table-1 "values pivot into their corners, worst dies, blanks and 
     set datasheet::labels $project_labels
 } -result [subst [list \
     {row limit unit tt slow_cold fast_hot run} \
-    {gain {\u2265 \u221215} dB \u221210.17 \u221211.5 {\u221216.25 (unmet)} {extracted core, schematic}} \
-    {{leakage, worst of 3 dies} {\u2265 40} dB 41.5 {} 41 {extracted core}} \
-    {{before, 3 dies} printed dB {31.25 to 36} {} {} {extracted core}} \
-    {noise {\u2264 30} nV/\u221aHz 24.7 26.5 22 {extracted core}} \
+    {gain {\u2265 \u221215} dB \u221210.17 \u221211.5 {\u221216.25 (unmet)} {extracted core, schematic, extracted}} \
+    {{leakage, worst of 3 dies} {\u2265 40} dB 41.5 {} 41 extracted} \
+    {{before, 3 dies} printed dB {31.25 to 36} {} {} extracted} \
+    {noise {\u2264 30} nV/\u221aHz 24.7 26.5 22 extracted} \
     {agreement {\u2264 2} dB 0.5 {2.945 (unmet)} 1.2 model} \
-    {{im3_dies, worst of 3 dies (own row)} {\u2264 \u221245} dBc {} \u221246.5 {} {extracted core}} \
-    {{step (own row)} {0.855 to 1.045} mV 0.95 0.9 1 {extracted core}}]]
+    {{im3_dies, worst of 3 dies (own row)} {\u2264 \u221245} dBc {} \u221246.5 {} extracted} \
+    {{step (own row)} {0.855 to 1.045} mV 0.95 0.9 1 extracted}]]
 
 test datasheet-table-2 "a schematic entry whose point has no cells.spice fails" -body {
     set row [dict create name gain figure gain.conv_db]

@@ -534,8 +534,9 @@ proc datasheet::extracted_cells {folder} {
     return [lsort $cells]
 }
 
-# The run behind one entry. signoff calls a channel with an extracted core and schematic
-# blocks "schematic", so the point's cells.spice tells whether the core was extracted.
+# The run behind one entry: "extracted" where every block was, and since signoff calls a
+# channel with some blocks still schematic "schematic", the point's cells.spice tells whether
+# its core (doublet and quad) was extracted.
 proc datasheet::run_label {run row entry} {
     lassign [split [dict get $row figure] .] bench
     if {$bench eq "model"} {
@@ -543,7 +544,7 @@ proc datasheet::run_label {run row entry} {
     }
     set netlist [dict get $entry netlist]
     if {$netlist eq "extracted"} {
-        return "extracted core"
+        return extracted
     }
     if {$netlist ne "schematic"} {
         return $netlist
@@ -1179,7 +1180,13 @@ proc datasheet::main {argv} {
     set model_log [read_log [file join $model command.log]]
     set spice_im3 [log_value $model_log im3_spice_dbc [file join $model command.log]]
     set model_cells [extracted_cells $model]
-    set model_core [expr {"doublet" in $model_cells && "mixer_quad" in $model_cells ? "extracted core" : "schematic"}]
+    set model_core schematic
+    if {"doublet" in $model_cells && "mixer_quad" in $model_cells} { set model_core "extracted core" }
+    set drawn 1
+    foreach cell {lowpass_filter doublet load_cmfb offset_dac mixer_quad lo_buffer bias} {
+        if {$cell ni $model_cells} { set drawn 0 }
+    }
+    if {$drawn} { set model_core extracted }
     set results [results_cells $folder $settings $table]
     set corner_run [row_run $folder [find_row $settings conversion_gain] [dict get $table conversion_gain]]
     set im3_run [row_run $folder [find_row $settings im3] [dict get $table im3]]
@@ -1221,7 +1228,7 @@ proc datasheet::main {argv} {
         [dict get [find_row $settings carrier_leakage_trimmed] min] [dict get [find_row $settings carrier_leakage_held] min]]
     set header [generated_by $command [list $shown/spec/model/tt/ac/filter_ac.dat $shown/spec/model/tt/command.log]]
     lappend pictures [plot_filter "$header; $tail" $model]
-    foreach cell {doublet mixer_quad lo_buffer} {
+    foreach cell {doublet mixer_quad lo_buffer ota lowpass_filter offset_dac load_cmfb bias} {
         set header [generated_by $command [list [relative [file join $layout $cell.gds]]]]
         lappend pictures [layout_picture "$header; edit doc/gen/layout_png.py instead" $cell $layout]
     }
