@@ -68,8 +68,8 @@ T {CTAT branch} 1490 960 0 0 0.25 0.25 {}
 T {PTAT + CTAT output mirrors} 1760 960 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1130 0 0 {name=MZS1 L=8 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 T {weak pull-up, under 1 uA} 270 1165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 240 1300 0 0 {name=MZS2 L=0.5 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
-T {releases start-up once ZGA rises} 270 1335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1300 0 0 {name=MZS2 L=4 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+T {L 4: releases start-up once ZGA rises, not at its off-state float} 270 1335 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MZS3 L=1 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
 T {pulls ZPB down while the core is off} 530 1335 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 1130 0 0 {name=l15 lab=VSS}
