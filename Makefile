@@ -60,10 +60,16 @@ timestep: netlist layout
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	tclsh bench/reltol/run.tcl --step doc/reltol.rst
 
+# both sign-offs at once, since the drawn blocks' DRC runs on one core for half an hour;
+# the core's report is printed after the channel's
 check: netlist layout model-build test
-	signoff run signoff/core.toml
-	signoff run $(CONFIG)
-	tclsh bench/cputime.tcl build/signoff/dumtanh
+	@mkdir -p build
+	signoff run signoff/core.toml > build/core-signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); channel=$$?; \
+	wait $$core; drawn=$$?; \
+	cat build/core-signoff.log; \
+	tclsh bench/cputime.tcl build/signoff/dumtanh || channel=1; \
+	test $$drawn -eq 0 && test $$channel -eq 0
 
 cputime:
 	tclsh bench/cputime.tcl build/signoff/dumtanh

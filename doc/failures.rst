@@ -425,6 +425,37 @@ Mismatch dies at tt
   The raw offsets have σ = 1.80 mV (the review's 12 seeds gave 1.67 mV), and the widest die (10, 2.1σ)
   holds 52.15 dB against the 33 dB row. Dies 1 to 5 have the seeds (1 to 5) of the sign-off's five dies.
 
+Reference core held off by its own start-up at slow_cold
+  With the bias drawn (extracted, 2026-12-21), the IM3 bench at slow_cold read −28.4 dBc: its operating
+  point failed, and the transient that ngspice falls back on settled with the reference core off
+  (ZPB at 1.39 V of 1.62, 4.5 mA of supply against 14.9 mA). That state is a DC solution of the channel
+  (an operating point with rshunt = 1e12 finds it; the schematic's operating point had found the other
+  one). Cause: with the core off, ZGA floats at 0.72 V on its diode and the PNP's VBE, enough to turn
+  the start-up's MZS2 (W 1, L 0.5) on against its 0.42/8 pull-up, so ZSX sits at 0.57 V and MZS3
+  cannot pull ZPB down against the amplifier's load. Fix: MZS2 at L 4, eight times weaker; with the
+  core on ZGA is 1.42 V and MZS2 still holds ZSX at 13 mV, and the off state is no longer found.
+
+Narrow units' bulk off the ring
+  Three blocks' scripts met it apart: in a unit narrower than its three anchors, ``unit_mos`` put the
+  bulk anchor beyond the guard ring's metal1, which left the bulk stub floating (the OTA's first DRC
+  gave 75 met1.2 errors at MLA and MLB). Fix: ``unit_mos`` in ``layout/draw.tcl`` runs the ring's
+  metal1 out to the anchor, and puts one via on each strip of a one-finger unit too narrow for the
+  drain and source bars.
+
+Odd unit counts dropped by the centroid
+  The filter's planted fault, a schematic that leaves C21 and C22 at one unit, drew no unit of them
+  at all: ``centroid`` hands out half of each count to point-mirrored pairs, and half of one is none.
+  Fix: ``centroid`` refuses an odd count, and the fault leaves two units of six, which the array
+  draws (the drawn filter's corner at tt moves from 11.8 to 29.4 MHz).
+
+Drawn devices against their schematic's fingers
+  The extraction writes each device as M copies of one finger where the schematic gives one device of
+  nf fingers, and the kit's models give the two a few percent apart: the filter's bias currents from
+  the drawn bias read 3.2% low (17.9 against 18.5 µA at tt, into 0.6 V) and the load CM amplifier's
+  DC transfer with only its own diode as load 5% low (0.543 against 0.570), and a schematic rewritten
+  as one-finger copies gives the drawn figures within 0.6%. Not a
+  layout fault; the channel's rows are judged on the drawn form.
+
 Still open
   At ff, 1.62 V and 125 C, a crossing outside the locked corners, ota2's PMOS cascodes reached −6.8 mV of
   VDS − VDSAT and the doublet tails 41.8 mV at the ±400 mV instants (doc/crossed_corners.rst). With three

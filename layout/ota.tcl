@@ -19,6 +19,14 @@ set per {
 set top_row 6
 set tail_row 7
 set port_order {INP INN OUTP OUTN VCMREF CMO CMC IBN VDD VSS}
+# pins on the bottom edge, left to right: twins at equal distances from the
+# middle, an input beside the output it drives in the filter
+set pin_row {OUTP INN VCMREF VDD CMO CMC VSS IBN INP OUTN}
+set pin_pitch 320
+# port columns and strip lines from the cell outward; the quiet ones run the
+# whole height and width, so that twins between them see the same
+set strip_order {VSS INP INN VDD OUTP OUTN IBN CMC CMO VCMREF}
+set shields {VSS VDD IBN}
 
 source layout/draw.tcl
 set schematic [netlist_devices build/xschem/ota.spice]
@@ -33,22 +41,53 @@ proc passive_items {name unit n terms} {
     return $out
 }
 
-# Ports leave on metal3 columns left of the trunks, down to pins on the
-# bottom edge; each column meets its net's lowest track.
-proc port_pins {xright ybottom ports} {
+# Ports leave on metal3 columns left of the trunks, down to a strip of metal4
+# lines under the bottom row, one per port; each line runs to its pin on the
+# bottom edge. Pins stand at the places of pin_row, a pitch apart and centred
+# on the cell's middle, so twins in pin_row mirror each other.
+proc port_pins {xright ybottom ports row pitch shields} {
+    if {[lsort $row] ne [lsort $ports]} { error "pin row $row is no order of the ports $ports" }
     set x $xright
     foreach net [lsort [array names ::tracks]] {
         if {[llength $::tracks($net)] > 1} { set x [expr {$x - $::track_pitch}]; set trunk($net) $x }
     }
+    set k 0
     foreach net $ports {
         set x [expr {$x - $::track_pitch}]
         lassign [lindex [lsort -real -index 0 $::tracks($net)] 0] y x1 x2
         set xend [expr {[info exists trunk($net)] ? $trunk($net) : $x1}]
         paint_box metal4 [expr {$x - 50}] [expr {$y - 40}] $xend [expr {$y + 40}]
         via3_at $x $y
-        paint_box metal3 [expr {$x - 40}] $ybottom [expr {$x + 40}] $y
-        port_label $net metal3 [expr {$x - 40}] $ybottom [expr {$x + 40}] [expr {$ybottom + 80}]
+        set ys [expr {$ybottom - $k * $::track_pitch}]
+        paint_box metal3 [expr {$x - 40}] $ys [expr {$x + 40}] $y
+        via3_at $x $ys
+        set column($net) [list $x $ys]
+        lappend tops $y
+        incr k
     }
+    set ytop [tcl::mathfunc::max {*}$tops]
+    foreach net $shields {
+        lassign $column($net) x ys
+        paint_box metal3 [expr {$x - 40}] $ys [expr {$x + 40}] $ytop
+    }
+    select top cell
+    lassign [box values] bx1 - bx2 -
+    set middle [expr {($bx1 + $bx2) / 2}]
+    set yb [expr {$ybottom - $k * $::track_pitch - 100}]
+    set n [llength $row]
+    foreach net $row i [lsearch -all $row *] {
+        set px [expr {$middle + $pitch * (2 * $i - $n + 1) / 2}]
+        lassign $column($net) x ys
+        set xend [expr {$net in $shields ? $middle + $pitch * $n / 2 : $px + 50}]
+        paint_box metal4 [expr {$x - 50}] [expr {$ys - 40}] $xend [expr {$ys + 40}]
+        via3_at $px $ys
+        paint_box metal3 [expr {$px - 40}] $yb [expr {$px + 40}] $ys
+        port_label $net metal3 [expr {$px - 40}] $yb [expr {$px + 40}] [expr {$yb + 80}]
+    }
+    select top cell
+    lassign [box values] cx1 - cx2 -
+    if {$cx1 != $bx1 || $cx2 != $bx2} { error "port strip widened the cell" }
+    return $middle
 }
 
 device_units ota [schematic_table $schematic $per]
@@ -86,7 +125,7 @@ foreach row [centroid 2 6 {M1 M2}] crow [centroid 2 4 {MN1 MN2}] side {a b} {
 foreach row [centroid 2 10 {MC1 MC2}] { set y [place_row $row 0 $y $gap] }
 foreach row [centroid [expr {$count(MP1) * 2 / $top_row}] $top_row {MP1 MP2}] { set y [place_row $row 0 $y $gap] }
 trunks -300 {}
-port_pins -300 -400 $port_order
+port_pins -300 -400 $strip_order $pin_row $pin_pitch $shields
 
 save ota
 select top cell

@@ -20,15 +20,16 @@ xlo LOP LON GP GN VDD VSS lo_buffer
 xquad QP QN GP GN OUTP OUTN VSS mixer_quad
 
 * wire loads between the drawn blocks, at about 0.15 fF/um, from the floorplan of the README
-* (filter at the left, doublet at the right with its ports on its left edge, DAC above the
-* doublet, bias, load_cmfb, quad and LO buffers in a strip under the filter): F about 100 um
-* from the filter's output bus to the doublet's trunks, D about 300 um down from the DAC,
-* QCM about 150 um, Q and OUT under 50 um, where the kit's smallest MIM (9.2 fF at tt) is more
-* than they are. The LO buffers abut the quad, so G has no wire beyond the cells' own straps.
-xwfp FP VSS sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 m=1
-xwfn FN VSS sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 m=1
-xwdp DP VSS sky130_fd_pr__cap_mim_m3_1 W=4.6 L=4.6 m=1
-xwdn DN VSS sky130_fd_pr__cap_mim_m3_1 W=4.6 L=4.6 m=1
+* (the filter a column at the left, the doublet beside its output bus with its ports on its left
+* edge, the DAC under the doublet, bias, load_cmfb, quad and LO buffers under the doublet's Q
+* corner): F about 300 um from the filter's output ports to the doublet's trunks, D about 350 um
+* up from the DAC, QCM about 150 um, Q and OUT under 50 um, where the kit's smallest MIM (9.2 fF
+* at tt) is more than they are. The LO buffers abut the quad, so G has no wire beyond the cells'
+* own straps.
+xwfp FP VSS sky130_fd_pr__cap_mim_m3_1 W=4.6 L=4.6 m=1
+xwfn FN VSS sky130_fd_pr__cap_mim_m3_1 W=4.6 L=4.6 m=1
+xwdp DP VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
+xwdn DN VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=1
 xwqcm QCM VSS sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 m=1
 xwqp QP VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1
 xwqn QN VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2 m=1

@@ -145,38 +145,62 @@ the planted fault `tests/faults/filter_cap_one_finger.patch` (the second integra
 finger of six) moves it out and is caught. doc/model.rst records the fit's choices, each with the run
 behind it, and where the model and the transistors part.
 
-## Drawn core
+## Drawn blocks
 
-The doublet, the quad and the LO buffer pair are each one Magic Tcl script (`layout/doublet.tcl`,
-`layout/mixer_quad.tcl`, `layout/lo_buffer.tcl`, sharing `layout/draw.tcl`) that places the kit's devices from Magic's generators with sizes as parameters and
-wires them with straight metal and vias. In the doublet each 1:4 pair and its opposed twin share one
-common-centroid array with dummies at its ends; loads, tails, fold devices and sinks are common-centroid
-pairs. The quad is a cross-quad whose GP and GN run as a symmetric pair with VSS shields between them and
-OUTP and OUTN. The LO buffers are two mirrored rows about one axis, the GP chain above and the GN chain
-below, with the cross-coupled pair between them; their sizes come from the schematic's netlist.
-`signoff/core.toml` (kind analog) passes DRC and LVS on the three cells, catches the planted layout fault
-(`tests/faults/quad_gate_on_wrong_phase.patch`, M4's gate strap on the wrong phase), and holds one row on
-each cell alone (`lo_edge`: the slowest 20 to 80% gate edge into the extracted quad at slow_cold, 37.5 ps
-against 60). The merged netlists keep each device's junction areas as the sums over its fingers. The
-doublet's and quad's capacitances come from `signoff extract signoff/core.toml` of each cell
-(2026-12-20), the LO buffer's from `make layout` on commit a21a8b9, the areas from the core sign-off:
+Every block of the channel is one Magic Tcl script in `layout/` (`doublet`, `mixer_quad`, `lo_buffer`,
+`ota`, `lowpass_filter`, `offset_dac`, `load_cmfb`, `bias`), sharing `layout/draw.tcl`, that places the
+kit's devices from Magic's generators with sizes read from the schematic's netlist and wires them with
+straight metal and vias. Matched devices are common-centroid or interdigitated arrays, with dummies
+where an array has ends: the doublet's two 1:4 pairs and their opposed twins share one array; the
+OTA's input pair sits between dummies and its tops, cascodes and sinks are common-centroid pairs; the
+filter is symmetric about one axis from INP and INN to OUTP and OUTN (its two OTAs stacked on the
+axis, each with its P and N pins mirrored about it, the resistors as mirrored pairs, and the four
+integrating capacitors in one 4 × 6 array, common-centroid and mirrored, inside a ring of dummies); the DAC's 63 unit sinks form one 7 × 9 array with bit 0 in the
+centre and every other bit in point-mirrored pairs, inside a ring of dummies; the bias's 1:8 PNPs are
+a 3 × 3 array with the single device in the centre. The quad is a cross-quad whose GP and GN run as a
+symmetric pair with VSS shields, and the LO buffers are two mirrored rows about one axis.
 
-| item | figure |
-|---|---|
-| doublet area | 638.04 × 587.05 µm (374,530 µm²) |
-| mixer_quad area | 15.32 × 12.10 µm (183.7 µm²) |
-| Q nets, extracted | QP, QN 2,761 fF each in the doublet (1,055 fF of it to VSS, 994 fF to the tail and sink gate line BL), 12.5 fF each in the quad |
-| G nets, extracted | GP 10.50 fF, GN 10.49 fF |
-| OUT nets, extracted | OUTP, OUTN 15.32 fF each |
-| gate-to-output coupling | GP–OUTP 1.156, GP–OUTN 1.157, GN–OUTP 1.172, GN–OUTN 1.170 fF |
-| differential imbalance, (GP–OUTP + GN–OUTN) − (GP–OUTN + GN–OUTP) | −0.003 fF (aim under 0.5 fF) |
-| lo_buffer area | 21.76 × 32.97 µm (717.4 µm²) |
-| G nets in lo_buffer, extracted | GP 12.956 fF, GN 12.962 fF; stage-2 outputs 21.841 and 21.824 fF |
+`signoff/core.toml` (kind analog) passes DRC and LVS on the seven drawn cells (the OTA inside the
+filter), catches the two planted layout faults (`tests/faults/quad_gate_on_wrong_phase.patch`, M4's
+gate strap on the wrong phase, and `tests/faults/dac_unit_on_wrong_bit.patch`, one bit-5 unit sink on
+the bit-4 line), and holds one row on each block alone, on its extraction:
 
-The wire loads between blocks in `spice/dumtanh.spice` were re-estimated from these sizes at about
-0.15 fF/µm. The smallest MIM of the kit (about 33 fF with its periphery) stands for the short wires at D,
-Q and OUT, which is more than they are; F, about 150 µm from the filter, gets 48 fF. G has none: the
-buffers abut the quad.
+@CORE_ROWS@
+
+Each script writes the extraction that the benches simulate: parallel fingers merged into one device
+under its schematic name, with the sums of the fingers' junction areas, and every wiring capacitance.
+The filter's netlist holds the OTA's own extraction as a subcircuit under the filter's wiring, so the
+benches reach `x1` and `x2` as on the schematic; the wiring between the filter's nets and the OTAs'
+inner nets is left out of it. The wires between blocks in `spice/dumtanh.spice` are estimated from the
+floorplan below at about 0.15 fF/µm (F 300 µm, D 350 µm, QCM 150 µm, Q and OUT under 50 µm, each a MIM
+of that size, the smallest MIM of 9.2 fF where the wire is less); G has none, since the LO buffers abut
+the quad.
+
+Floorplan of the macro (the assembly and its abstract are not drawn yet):
+
+```
+ ←──────────── about 1,210 µm ────────────→
+ ┌────────────────┬────────────────────────┐  ↑
+ │   ota x2       │  offset_dac            │  │
+ │ bus B: OUTP/N ─┼─┐ (D lines at its      │  │
+ │ capacitor array│ │  bottom, down to D)  │  │
+ │ resistor pairs ├─┴──────────────────────┤  about
+ │ bus A: INP/INN │  doublet: F, D, Q,     │  1,520 µm
+ │                │  VCTRL, QCM trunks on  │  │
+ │   ota x1       │  its left edge         │  │
+ │  (flipped)     ├──────┬────────┬────────┤  │
+ │     axis       │quad  │load_   │ bias   │  │
+ │                │ + LO │cmfb    │        │  ↓
+ └────────────────┴──┬───┴────────┴────────┘
+                  LO, OUT pins
+```
+
+| block | size | area |
+|---|---|---|
+@AREAS@
+
+The DAC's rows under its array are twice as wide as the array (its 230 µm filter resistor sets the
+width), so about half of its cell is empty; it is not compacted yet.
 
 ## Ports
 
