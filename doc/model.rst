@@ -141,6 +141,8 @@ fast_cold    617.9       1.693        1.353
 fast_hot     668.4       1.693        1.251
 ===========  ==========  ===========  ==============
 
-The filter's planted fault (``tests/faults/filter_cap_one_finger.patch``, the second integrator's
-capacitors at one finger of six) moves the fitted corner to about 41 MHz at tt (an ``.ac`` run of the
-patched filter, fitted the same way), out of the row at every corner.
+The filter's planted fault (``tests/faults/filter_cap_two_units.patch``, the second integrator's
+capacitors at two units of six, in the schematic and so in the drawn array) moves the drawn filter's
+−3 dB corner at tt from 11.8 to 29.4 MHz (``signoff sim signoff/core.toml filter_ac --corner tt`` on a
+patched copy, 2026-12-21), out of the row's 8.49 to 17.05 MHz; with one unit of six, the fault of the
+schematic filter, the fitted corner had moved to about 41 MHz.

@@ -11,13 +11,13 @@ C {lab_wire.sym} 800 150 0 0 {name=l1 lab=CM1}
 C {sky130_fd_pr/res_high_po.sym} 800 -300 1 0 {name=RQ1 W=4.07 L=9.05 model=res_high_po spiceprefix=X mult=1}
 T {RQ 0.82 kOhm: Q, 1.5x level} 845 -285 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -320 0 0 {name=l2 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -460 1 0 {name=C11 model=cap_mim_m3_1 W=30 L=22.5 MF=6 spiceprefix=X}
-T {C 8.2 pF: 12 MHz at tt} 845 -445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -460 1 0 {name=C11 model=cap_mim_m3_1 W=30 L=21.8 MF=6 spiceprefix=X}
+T {C 7.9 pF and 0.37 pF of drawn wiring: 12 MHz at tt} 845 -445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 300 1 0 {name=RQ2 W=4.07 L=9.05 model=res_high_po spiceprefix=X mult=1}
 T {RQ 0.82 kOhm: Q, 1.5x level} 845 315 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 280 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 500 1 0 {name=C12 model=cap_mim_m3_1 W=30 L=22.5 MF=6 spiceprefix=X}
-T {C 8.2 pF: 12 MHz at tt} 845 515 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 500 1 0 {name=C12 model=cap_mim_m3_1 W=30 L=21.8 MF=6 spiceprefix=X}
+T {C 7.9 pF and 0.37 pF of drawn wiring: 12 MHz at tt} 845 515 0 0 0.2 0.2 {}
 C {ipin.sym} 740 -20 0 0 {name=p5 lab=VCMF}
 C {ipin.sym} 740 40 0 0 {name=p6 lab=IB1}
 C {iopin.sym} 860 60 0 0 {name=p8 lab=VDD}
@@ -25,10 +25,10 @@ C {iopin.sym} 860 80 0 0 {name=p9 lab=VSS}
 C {ota.sym} 1900 0 0 0 {name=x2}
 T {ota2, integrator} 1840 165 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1900 150 0 0 {name=l4 lab=CM2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -300 1 0 {name=C21 model=cap_mim_m3_1 W=30 L=22.5 MF=6 spiceprefix=X}
-T {C 8.2 pF: 12 MHz at tt} 1945 -285 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 300 1 0 {name=C22 model=cap_mim_m3_1 W=30 L=22.5 MF=6 spiceprefix=X}
-T {C 8.2 pF: 12 MHz at tt} 1945 315 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -300 1 0 {name=C21 model=cap_mim_m3_1 W=30 L=21.8 MF=6 spiceprefix=X}
+T {C 7.9 pF and 0.37 pF of drawn wiring: 12 MHz at tt} 1945 -285 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 300 1 0 {name=C22 model=cap_mim_m3_1 W=30 L=21.8 MF=6 spiceprefix=X}
+T {C 7.9 pF and 0.37 pF of drawn wiring: 12 MHz at tt} 1945 315 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1840 -20 0 0 {name=l5 lab=VCMF}
 C {ipin.sym} 1840 40 0 0 {name=p7 lab=IB2}
 C {lab_pin.sym} 1960 60 0 1 {name=l6 lab=VDD}

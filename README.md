@@ -29,9 +29,9 @@ ratio times a bandgap voltage. The filter's OTAs take three quarters of their cu
 reference and a quarter from a constant-gm core, which keeps their current, and so their linear range, at
 the cold corners, and the filter runs at an impedance level that leaves each OTA a loop gain of its own.
 
-The doublet, the mixer quad and the LO buffer pair are drawn in Magic (`layout/`), and every channel row
-is simulated with their extracted netlists (capacitance only); the filter, bias, load CM amplifier and DAC
-stay schematic. The LO buffers are two chains of three inverters, one for each phase, with weak
+Every block is drawn in Magic (`layout/`), and every channel row is simulated with the blocks'
+extracted netlists (capacitance only) and the wires between them estimated from the floorplan; the
+assembly of the macro and its abstract are not drawn yet. The LO buffers are two chains of three inverters, one for each phase, with weak
 inverters cross-coupled between the chains' stage-2 outputs, so that both last stages switch together
 and the gates cross near one level over process and temperature.
 
@@ -141,8 +141,8 @@ levels to ±450 mV with the LO running, and the output Re{z·e^(jωt)} at the ru
 (`bench/model/run.tcl`) fits and runs it at each corner and prints its IM3, its difference from the
 transistors' static-quad IM3, the filter's own IM3, the fitted corner and the ACPR of a seeded 16-QAM
 multisine. The project's row `filter_corner` holds the corner within the kit's RC spread around 12 MHz, and
-the planted fault `tests/faults/filter_cap_one_finger.patch` (the second integrator's capacitors at one
-finger of six) moves it out and is caught. doc/model.rst records the fit's choices, each with the run
+the planted fault `tests/faults/filter_cap_two_units.patch` (the second integrator's capacitors at two
+units of six, in the schematic and so in the drawn array) moves it out and is caught. doc/model.rst records the fit's choices, each with the run
 behind it, and where the model and the transistors part.
 
 ## Drawn blocks
@@ -165,7 +165,20 @@ filter), catches the two planted layout faults (`tests/faults/quad_gate_on_wrong
 gate strap on the wrong phase, and `tests/faults/dac_unit_on_wrong_bit.patch`, one bit-5 unit sink on
 the bit-4 line), and holds one row on each block alone, on its extraction:
 
-@CORE_ROWS@
+| row | block | limit | figure | corner |
+|---|---|---|---|---|
+| `quad_ron`: one switch's on-resistance | mixer_quad | ≤ 69 Ω | 54.81 Ω | slow_cold |
+| `doublet_gm`: Gm at rest | doublet | 4.0 to 6.5 mS | 4.184 to 6.260 mS | slow_hot, fast_cold |
+| `lo_edge`: slowest 20 to 80% gate edge into the quad | lo_buffer | ≤ 60 ps | 37.53 ps | slow_cold |
+| `filter_corner_alone`: −3 dB corner | lowpass_filter | 11.4 to 12.6 MHz | 11.76 MHz | tt |
+| `dac_carry`: step 31 to 32 over the mean step | offset_dac | 0.5 to 1.5 | 1.000 | tt |
+| `dac_step`: mean differential step | offset_dac | 4.9 to 6.0 µA | 5.457 µA | tt |
+| `cmfb_gain`: DC transfer QCM to VCTRL | load_cmfb | −6.4 to −4.4 dB | −5.314 dB | tt |
+| `bias_ref`: reference current into the doublet's bias diode | bias | 18 to 22 µA | 19.98 µA | tt |
+
+The figures and areas come from the core sign-off of the clean-clone `.ci/run` on commit 9da213a
+(2026-12-21), each on the block's extraction. The schematics give 12.10 MHz, 1.000, 5.45 µA,
+−5.36 dB and 19.97 µA for the last five (`signoff sim signoff/core.toml BENCH --corner tt --schematic`).
 
 Each script writes the extraction that the benches simulate: parallel fingers merged into one device
 under its schematic name, with the sums of the fingers' junction areas, and every wiring capacitance.
@@ -175,6 +188,19 @@ inner nets is left out of it. The wires between blocks in `spice/dumtanh.spice` 
 floorplan below at about 0.15 fF/µm (F 300 µm, D 350 µm, QCM 150 µm, Q and OUT under 50 µm, each a MIM
 of that size, the smallest MIM of 9.2 fF where the wire is less); G has none, since the LO buffers abut
 the quad.
+
+Extracted figures that the matching rests on. The doublet's, quad's and LO buffer's come from
+`signoff extract signoff/core.toml` of each cell (2026-12-20) and `make layout` on commit a21a8b9,
+unchanged since; the filter's from `make layout` on commit 9da213a:
+
+| item | figure |
+|---|---|
+| Q nets | QP, QN 2,761 fF each in the doublet, 12.5 fF each in the quad |
+| G nets | GP 10.50, GN 10.49 fF in the quad; 12.956 and 12.962 fF in lo_buffer |
+| gate-to-output imbalance, (GP–OUTP + GN–OUTN) − (GP–OUTN + GN–OUTP) | −0.003 fF (aim under 0.5 fF) |
+| filter wiring, P and N twins to everything | A1N 649.83 / A1P 649.54, O1P 580.71 / O1N 580.44, A2N 663.82 / A2P 663.74, OUTP 632.78 / OUTN 632.53 fF |
+| filter's integrating couplings | A1N–O1P and A1P–O1N 372.0 fF each; A2N–OUTP 373.2, A2P–OUTN 373.3 fF |
+| OTA's own output ports | OUTN 49 fF more than OUTP inside the OTA cell (1,953.8 against 1,904.9 fF), its load row's trunks |
 
 Floorplan of the macro (the assembly and its abstract are not drawn yet):
 
@@ -197,7 +223,15 @@ Floorplan of the macro (the assembly and its abstract are not drawn yet):
 
 | block | size | area |
 |---|---|---|
-@AREAS@
+| lowpass_filter, with its two OTAs | 534.43 × 1,519.87 µm | 812,264 µm² |
+| (ota, each) | 534.43 × 635.32 µm | |
+| doublet | 638.04 × 587.05 µm | 374,526 µm² |
+| offset_dac | 287.62 × 309.61 µm | 89,033 µm² |
+| bias | 285.73 × 218.87 µm | 62,510 µm² |
+| load_cmfb | 171.83 × 88.12 µm | 15,127 µm² |
+| lo_buffer | 21.76 × 32.97 µm | 717 µm² |
+| mixer_quad | 15.32 × 12.10 µm | 184 µm² |
+| sum of the blocks | | 1,354,362 µm² (1.35 mm²), in a floorplan of about 1.84 mm² |
 
 The DAC's rows under its array are twice as wide as the array (its 230 µm filter resistor sets the
 width), so about half of its cell is empty; it is not compacted yet.
@@ -227,7 +261,7 @@ make check    # netlists and layouts from source, the Tcl tests, then signoff ru
 
 `make typ` exits 0 when every bench ran and met its rows at tt, as it does at present (the one row in
 `signoff/pending` misses at fast_cold and fast_hot only). `make check` prints the CPU seconds and the transient time points of every bench at its end
-(bench/cputime.tcl). `make layout` draws the core into `build/layout/`. `make corners`, `make trim CORNER=c
+(bench/cputime.tcl). `make layout` draws every block into `build/layout/`. `make corners`, `make trim CORNER=c
 DIE=n` (n mismatch dies; 0 gives one die without mismatch), `make headroom`, `make reltol` and `make
 timestep` run the longer sweeps and comparisons, and `make im3-running CORNER=c` the specification's two
 tones through the running LO (doc/running_lo.rst); the headroom bench feeds no row, so `signoff run` leaves
@@ -252,9 +286,9 @@ crossed corner.
 | `xschem/` | leaf cells (`ota`, `doublet`, `load_cmfb`, `offset_dac`, `mixer_quad`, `lo_buffer`, `bias`) and `lowpass_filter`, each drawn with wires |
 | `model/` | the behavioural model (`dumtanh_model.sv`), its Verilator bench with the I/Q receiver (`model_bench.sv`) and the fits (`fit.tcl`) |
 | `spice/` | `dumtanh.spice`, the channel, with estimated wire loads on the nets between blocks |
-| `layout/` | Magic Tcl scripts of the drawn cells: `doublet.tcl`, `mixer_quad.tcl`, `lo_buffer.tcl` and their shared `draw.tcl` |
+| `layout/` | Magic Tcl scripts of the drawn cells, one a block (`doublet`, `mixer_quad`, `lo_buffer`, `ota`, `lowpass_filter`, `offset_dac`, `load_cmfb`, `bias`), and their shared `draw.tcl` |
 | `bench/` | ngspice decks, their Tcl post scripts, the trim, stability, headroom and model command benches, `lib/` measurements |
-| `bench/core/` | the drawn cells' own benches (quad on-resistance, doublet Gm) |
+| `bench/core/` | the drawn blocks' own benches (quad on-resistance, doublet Gm, LO edge, filter corner, DAC step, load CM transfer, reference current) |
 | `bench/crossed/` | the crossed-corner configuration, run outside CI |
 | `bench/blocks/` | development benches of single blocks |
 | `trim/` | `trim.tcl`, the production trim procedure |
