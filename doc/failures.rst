@@ -456,6 +456,32 @@ Drawn devices against their schematic's fingers
   as one-finger copies gives the drawn figures within 0.6%. Not a
   layout fault; the channel's rows are judged on the drawn form.
 
+Filter corner pulled down by its drawn wiring
+  With every block drawn (the clean-clone sign-off of commit 9da213a), the model bench's fitted corner
+  read 8.4875 MHz at slow_hot against the row's 8.49 (11.71 at tt, 16.11 at fast_cold; 8.696, 12.05
+  and 16.66 with the schematic filter). Cause: about 0.37 pF of wiring between each integrating
+  capacitor's two nets (A1N–O1P 372 fF) beside its 8.2 pF. Fix: the units at 30 × 21.8 µm in place of
+  30 × 22.5; the model bench then reads 8.78 MHz at slow_hot, 12.11 at tt and 16.67 at fast_cold, and
+  the drawn filter alone 12.17 MHz at tt (11.76 before, 12.10 for its schematic).
+
+Filter IM3 with the filter drawn
+  The same sign-off read the filter's own IM3 margin under the model at 8.78 dB at slow_hot and 9.14
+  at slow_cold, against the row's 10 (10.53 at slow_hot with the schematic filter). With the
+  capacitors resized it reads 9.08 and 9.50; the schematic filter in the same drawn channel reads
+  −63.99 dBc and 10.73 dB at slow_hot, the drawn one −62.37 dBc (``signoff sim`` of the model bench
+  with and without the filter's layout key). Not yet isolated: the filter-level wiring adds about
+  0.6 pF at each OTA output and 0.28 pF at each virtual ground besides the integrating couplings, and
+  the OTA's devices are simulated as one-finger copies. It stands in ``signoff/pending``.
+
+Operating point with the drawn bias
+  With the bias drawn, the channel's operating point at fast_cold no longer converges by gmin or
+  source stepping and ngspice falls back on its transient operating point, which is not unique to a
+  netlist's capacitances: the dac bench read 1.098 mV of step at fast_cold on commit 9da213a (the
+  row allows 1.045) and 0.980 mV after the filter's capacitors alone were resized, while with the
+  bias's schematic every operating point converges by gmin stepping and reads 1.017 mV. Writing the
+  drawn resistors under the schematic's generic model leaves one of the five operating points on the
+  fallback. Not mended yet; the item stands in ``signoff/pending``.
+
 Still open
   At ff, 1.62 V and 125 C, a crossing outside the locked corners, ota2's PMOS cascodes reached −6.8 mV of
   VDS − VDSAT and the doublet tails 41.8 mV at the ±400 mV instants (doc/crossed_corners.rst). With three
