@@ -445,8 +445,10 @@ Narrow units' bulk off the ring
 Odd unit counts dropped by the centroid
   The filter's planted fault, a schematic that leaves C21 and C22 at one unit, drew no unit of them
   at all: ``centroid`` hands out half of each count to point-mirrored pairs, and half of one is none.
-  Fix: ``centroid`` refuses an odd count, and the fault leaves two units of six, which the array
-  draws (the drawn filter's corner at tt moves from 11.8 to 29.4 MHz).
+  Fix: ``centroid`` refuses an odd count. The mirrored array drawn after it has a fixed map that
+  refuses any other count at its build, which the sign-off's fault check counts as no catch (the
+  clean-clone run of commit 1386868); the fault now leaves the second integrator's input resistors at
+  a third of their length, which the drawn filter follows (corner at tt 25.8 MHz).
 
 Drawn devices against their schematic's fingers
   The extraction writes each device as M copies of one finger where the schematic gives one device of

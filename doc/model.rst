@@ -141,8 +141,10 @@ fast_cold    617.9       1.693        1.353
 fast_hot     668.4       1.693        1.251
 ===========  ==========  ===========  ==============
 
-The filter's planted fault (``tests/faults/filter_cap_two_units.patch``, the second integrator's
-capacitors at two units of six, in the schematic and so in the drawn array) moves the drawn filter's
-−3 dB corner at tt from 11.8 to 29.4 MHz (``signoff sim signoff/core.toml filter_ac --corner tt`` on a
-patched copy, 2026-12-21), out of the row's 8.49 to 17.05 MHz; with one unit of six, the fault of the
-schematic filter, the fitted corner had moved to about 41 MHz.
+The filter's planted fault (``tests/faults/filter_resistors_third.patch``, the second integrator's
+input resistors at a third of their length, in the schematic and so in the drawn filter) moves the
+drawn filter's −3 dB corner at tt from 12.17 to 25.8 MHz (``signoff sim signoff/core.toml filter_ac
+--corner tt`` on a patched copy, 2026-12-21), out of the row's 8.49 to 17.05 MHz; the schematic
+filter's fault, its capacitors at one unit of six, had moved the fitted corner to about 41 MHz. The
+drawn filter's mirrored capacitor array has a fixed map, so a fault that changes its unit counts is
+refused at its build.

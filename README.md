@@ -37,55 +37,67 @@ and the gates cross near one level over process and temperature.
 
 ## Results
 
-Every figure below comes from the whole sign-off of a clean clone, `bash .ci/run` on commit 5ed4343 of
-2026-12-21 with an empty HOME (`make check`: `signoff run signoff/core.toml`, then `signoff run
-signoff/dumtanh.toml`), which is also the run behind doc/datasheet.rst (`make datasheet`, with the table at
-every corner and the plots). Later commits change documents only. Every channel row simulates the
-doublet, the quad and the LO buffers from their extracted layouts (capacitance only) and the filter, bias,
-load CM amplifier and DAC as schematic; signoff labels such a partly drawn channel "on the schematic". The
-model rows come from the behavioural model fitted at each corner to that channel (doc/model.rst). "Worst"
-is the worst corner or die; rows marked own are the project's, in `signoff/dumtanh.toml`.
+Every figure below comes from the whole sign-off of a clean clone, `bash .ci/run` on commit 1386868 of
+2026-12-21 with an empty HOME (`make check`: `signoff run signoff/core.toml` and `signoff run
+signoff/dumtanh.toml` side by side), which is also the run behind doc/datasheet.rst (`make datasheet`, with
+the table at every corner and the plots). Later commits change documents only. Every channel row
+simulates every block from its extracted layout (capacitance only), with the wires between blocks
+estimated from the floorplan; signoff labels such a channel "configured", since the channel above the
+blocks is hand-written SPICE. The model rows come from the behavioural model fitted at each corner to
+that channel (doc/model.rst). "Worst" is the worst corner or die; rows marked own are the project's, in
+`signoff/dumtanh.toml`.
 
 | row | limit | tt | worst | where | netlist |
 |---|---|---|---|---|---|
-| conversion gain, typical | ≥ −15 dB | −9.99 | −9.99 | tt | extracted core |
-| conversion gain | ≥ −15 dB | −9.99 | −12.27 | slow_hot | extracted core |
-| baseband IM3, quad static, worst of codes 0, 32, 63 | ≤ −45 dBc | −53.28 | −51.34 | slow_hot | extracted core |
-| baseband IM3 on the five mismatch dies at slow_hot (own row) | ≤ −45 dBc |  | −51.27 | slow_hot sample 2 | extracted core |
-| carrier leakage after trim, 15 dies | ≥ 40 dB | 51.71 to 73.29 | 51.55 | slow_hot sample 3 | extracted core |
-| carrier leakage, code held over V and T, 15 dies | ≥ 33 dB | 51.50 to 69.38 | 51.33 | slow_hot sample 3 | extracted core |
-| carrier leakage before trim, 15 dies | printed | 44.95 to 51.71 | 44.85 to 51.71 | fast_hot sample 4, tt sample 3 | extracted core |
-| 25 mV edge die, after trim (own row) | ≥ 40 dB | 52.30 | 52.30 | tt | extracted core |
-| 25 mV edge die, code held (own row) | ≥ 33 dB | 47.51 | 47.51 | tt | extracted core |
-| DAC step, input-referred (own row) | 0.855 to 1.045 mV | 0.9993 | 0.9747 to 1.020 | slow_hot, fast_cold | extracted core |
-| DAC range, input-referred (own row) | ≥ 60 mV | 62.96 | 61.41 | slow_hot | extracted core |
-| DAC step from the trim fit, 15 dies | printed | 1.002 to 1.047 | 0.9911 to 1.054 | slow_hot sample 1, fast_hot sample 4 | extracted core |
-| input noise at 1 MHz, 125 C, worst code | ≤ 30 nV/√Hz | 26.54 | 28.21 | ss at 125 C | extracted core |
-| quad's share of the noise (estimate) | printed | 4.21 | 4.64 | ss at 125 C | extracted core |
-| filter loop phase margin | ≥ 55° | 64.66 | 60.04 | slow_cold | extracted core |
-| filter OTA CM loop phase margin | ≥ 45° | 60.34 | 53.31 | fast_cold | extracted core |
-| transconductor CM loop phase margin | ≥ 45° | 66.00 | 64.02 | fast_cold | extracted core |
-| reference core's amplifier loop phase margin (own row) | ≥ 45° | 88.63 | 88.61 | slow_hot | extracted core |
-| filter CM error, LO running | ≤ 50 mV | 10.97 | 17.47 | slow_cold | extracted core |
-| transconductor CM error, LO running | ≤ 50 mV | 3.759 | 6.823 | slow_cold | extracted core |
-| start-up settling (ramp, and both cores released from zero) | ≤ 20 µs | 7.904 | 9.299 | slow_hot | extracted core |
-| supply power | ≤ 36 mW | 35.46 | 35.46 | tt | extracted core |
-| both switch pairs off, share of the LO cycle (own row) | ≤ 5 % | 0 | 0.757 | slow_cold | extracted core |
-| both switch pairs on, share of the LO cycle (own row) | ≤ 12 % | 5.485 | 11.77 | slow_hot | extracted core |
-| model IM3 against the transistors' static-quad IM3 | ≤ 2 dB | 1.909 | 2.454 | fast_hot | model, fitted to the extracted core |
-| ACPR, 16-QAM multisine at 3 dB back-off (stretch) | ≤ −40 dBc | −65.28 | −61.88 | slow_hot | model, fitted to the extracted core |
-| filter's −3 dB corner, fitted biquad (own row) | 8.49 to 17.05 MHz | 12.05 | 8.696 to 16.66 | slow_hot, fast_cold | schematic filter in the channel |
-| filter's own IM3 under the model's (own row) | ≥ 10 dB | 14.41 | 10.53 | slow_hot | extracted core and model |
+| conversion gain, typical | ≥ −15 dB | −9.994 | −9.994 | tt | extracted |
+| conversion gain | ≥ −15 dB | −9.994 | −12.27 | slow_hot | extracted |
+| baseband IM3, quad static, worst of codes 0, 32, 63 | ≤ −45 dBc | −53.1 | −51 | slow_hot | extracted |
+| baseband IM3 on the five mismatch dies at slow_hot (own row) | ≤ −45 dBc |  | −50.62 | slow_hot sample 4 | extracted |
+| carrier leakage after trim, 15 dies | ≥ 40 dB | 53.1 to 75.1 | 52.14 | slow_hot sample 1 | extracted |
+| carrier leakage, code held over V and T, 15 dies | ≥ 33 dB | 50.74 to 69.78 | 49.33 | slow_hot sample 1 | extracted |
+| carrier leakage before trim, 15 dies | printed | 38.18 to 46.32 | 38.02 to 46.32 | slow_hot sample 1, fast_hot sample 3 | extracted |
+| 25 mV edge die, after trim (own row) | ≥ 40 dB | 52.38 | 51.04 | slow_hot | extracted |
+| 25 mV edge die, code held (own row) | ≥ 33 dB | 47.51 | 47.18 | slow_hot | extracted |
+| DAC step, input-referred (own row) | 0.855 to 1.045 mV | 1 | 1.014 | fast_hot | extracted |
+| DAC range, input-referred (own row) | ≥ 60 mV | 63 | 61.69 | slow_cold | extracted |
+| DAC step from the trim fit, 15 dies | printed | 0.951 to 1.051 | 0.9496 to 1.053 | slow_hot sample 3, fast_hot sample 4 | extracted |
+| input noise at 1 MHz, 125 C, worst code | ≤ 30 nV/√Hz | 26.51 | 28.19 | ss at 125 C | extracted |
+| quad's share of the noise (estimate) | printed | 4.21 | 3.633 to 4.635 | ff at 125 C, ss at 125 C | extracted |
+| filter loop phase margin | ≥ 55° | 63.92 | 60.25 | slow_cold | extracted |
+| filter OTA CM loop phase margin | ≥ 45° | 80.29 | 75.55 | fast_cold | extracted |
+| transconductor CM loop phase margin | ≥ 45° | 64.69 | 62.63 | fast_cold | extracted |
+| reference core's amplifier loop phase margin (own row) | ≥ 45° | 87.88 | 87.87 | slow_hot | extracted |
+| filter CM error, LO running | ≤ 50 mV | 10.67 | 17.53 | slow_cold | extracted |
+| transconductor CM error, LO running | ≤ 50 mV | 4.1 | 6.957 | slow_cold | extracted |
+| start-up settling (ramp, and both cores released from zero) | ≤ 20 µs | 7.545 | 9.3 | slow_hot | extracted |
+| supply power | ≤ 36 mW | 35.46 | 35.46 | tt | extracted |
+| both switch pairs off, share of the LO cycle (own row) | ≤ 5 % | 0 | 0.757 | slow_cold | extracted |
+| both switch pairs on, share of the LO cycle (own row) | ≤ 12 % | 5.487 | 11.78 | slow_hot | extracted |
+| model IM3 against the transistors' static-quad IM3 | ≤ 2 dB | 1.826 | 2.646 (unmet) | fast_hot | model, fitted to the extracted channel |
+| ACPR, 16-QAM multisine at 3 dB back-off (stretch) | ≤ −40 dBc | −65.26 | −61.84 | slow_hot | model, fitted to the extracted channel |
+| filter's −3 dB corner, fitted biquad (own row) | 8.49 to 17.05 MHz | 12.11 | 8.781 | slow_hot | extracted filter in the channel |
+| filter's own IM3 under the model's (own row) | ≥ 10 dB | 13.26 | 9.084 (unmet) | slow_hot | extracted and model |
 
-One row misses and stands in `signoff/pending`: the model's IM3 agrees with the transistors within 2 dB
-at three corners (2.25 dB at fast_cold, 2.45 at fast_hot). Seven attempts are in doc/failures.rst (model
-agreement). This landing drew the LO buffers as one pair with weak cross-coupled inverters between the
-chains, took the drawn cells' junction areas as the sums over their fingers, and gave the reference core's
-loop a row. The conversion gain at tt fell from −9.71 to −9.99 dB and the power rose from 34.52 to
-35.46 mW, with the buffers' own wires and the cross-coupled pair; the switch gap at slow_cold fell from
-8.0% to 0.76%. The area sums alone moved the gain at tt by 0.01 dB and the static IM3 by 0.05 dB (doc/failures.rst).
-The 15-die trim at tt (doc/failures.rst, mismatch dies at tt) gives raw offsets of −3.31 to +3.86 mV
-(σ 1.80 mV), each die holding at least 51.17 dB.
+Two rows miss, and both stand in `signoff/pending`. The model's IM3 agrees with the transistors within
+2 dB at three corners (2.21 dB at fast_cold and 2.65 at fast_hot, against 2.25 and 2.45 with the filter,
+bias, DAC and load CM amplifier as schematic); seven attempts are in doc/failures.rst (model agreement).
+The filter's own IM3 stands 9.08 dB under the model's at slow_hot and 9.50 at slow_cold, against 10: the
+drawn filter reads 1.6 dB more IM3 at slow_hot than its schematic in the same drawn channel, and the
+cause is not yet isolated (doc/failures.rst, filter IM3 with the filter drawn). With the bias drawn,
+the DC benches' operating point at the cold and fast corners comes from ngspice's transient fallback,
+which signoff notes; the DAC step at fast_cold read 1.098 mV on the commit before the filter's
+capacitors were resized and 0.980 mV on this one, so that figure is not trustworthy to better than
+about 10% (pending item `operating_point`).
+
+Against the channel of the landing before (doublet, quad and LO buffers drawn), drawing the filter,
+DAC, load CM amplifier and bias moved: the worst static IM3 from −51.34 to −51.00 dBc; the filter loop's
+margin at slow_cold from 60.04° to 60.25°; the filter's CM loop at fast_cold from 53.31° to 75.55°, and
+the closed-loop CM step agrees; noise at ss and 125 C from 28.21 to 28.19 nV/√Hz; power at tt stays
+35.46 mW, 0.54 mW under its row; the held leakage's worst die from 51.33 to 49.33 dB. The filter's
+drawn wiring (about 0.37 pF across each integrating capacitor) pulled its corner down 2.9%, to 8.49 MHz
+at slow_hot, on the edge of its row; its capacitor units went from 30 × 22.5 to 30 × 21.8 µm, and the
+corner is back at 12.11 MHz at tt and 8.78 at slow_hot. The drawn bias's start-up let the reference core
+sit off at slow_cold (an IM3 of −28 dBc), which its MZS2 at L 4 mends (doc/failures.rst).
 
 The quad's noise share is an estimate, since ngspice has no periodic noise analysis: the static
 on-switch share from `.noise` times √2 for the two switch pairs that take turns, the switches' own noise
@@ -141,8 +153,8 @@ levels to ±450 mV with the LO running, and the output Re{z·e^(jωt)} at the ru
 (`bench/model/run.tcl`) fits and runs it at each corner and prints its IM3, its difference from the
 transistors' static-quad IM3, the filter's own IM3, the fitted corner and the ACPR of a seeded 16-QAM
 multisine. The project's row `filter_corner` holds the corner within the kit's RC spread around 12 MHz, and
-the planted fault `tests/faults/filter_cap_two_units.patch` (the second integrator's capacitors at two
-units of six, in the schematic and so in the drawn array) moves it out and is caught. doc/model.rst records the fit's choices, each with the run
+the planted fault `tests/faults/filter_resistors_third.patch` (the second integrator's input resistors at a
+third of their length, in the schematic and so in the drawn filter) moves it out and is caught. doc/model.rst records the fit's choices, each with the run
 behind it, and where the model and the transistors part.
 
 ## Drawn blocks
