@@ -543,7 +543,8 @@ proc datasheet::run_label {run row entry} {
         return model
     }
     set netlist [dict get $entry netlist]
-    if {$netlist eq "extracted"} {
+    # "configured": the project's own extractions, every block's
+    if {$netlist in {extracted configured}} {
         return extracted
     }
     if {$netlist ne "schematic"} {

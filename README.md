@@ -105,18 +105,22 @@ at twice the LO frequency, and the white current noise at Q folded by the LO's i
 each weighted by Q's own current transfer to the load from an `.ac` run. It is an upper bound. The 100 Ω
 load's own noise is left out of the noise row and printed apart as `load_nv`.
 
-The sign-off simulates 1,721,675 transient time points (bench/cputime.tcl at the end of `make check`),
-under the 2.0 million of the landing before: 1.31 million in the 15 trim dies and the three edge dies
-(76%), 157,978 in the model bench at its five corners. The clean-clone run took 62 minutes of wall time
-on this 8-core machine while `make typ`, the running-LO records and a few hand runs shared it; `time`
-gives 223 minutes of user CPU for the whole `.ci/run` (netlists, layout, Verilator, tests and both
-sign-offs), about 112 minutes over two cores, at the edge of CI's 120. The maximum step of the carrier
+The sign-off simulates 1,724,389 transient time points (bench/cputime.tcl at the end of `make check`),
+under the 2.4 million allowed: 1.32 million in the 15 trim dies and the three edge dies (76%). The
+clean-clone run of commit 1386868 took 56 minutes of wall time on this 8-core machine while `make typ`
+shared it; `time` gives 280 minutes of user CPU for the whole `.ci/run` (netlists, layout, Verilator,
+tests and both sign-offs), against 223 before the blocks were drawn: the core's DRC of the flattened
+blocks alone ran 25 minutes on one core. Over two cores that is about 140 minutes, more than CI's 120;
+on this machine the two sign-offs run side by side. The run failed in one check: the filter's planted
+fault could not be built on the drawn filter (its mirrored array refuses another unit count), which
+the next commit mends; `signoff run signoff/dumtanh.toml --only faults` on a fresh clone of that commit
+is the check of the mend, and the whole `.ci/run` was not run again. The maximum step of the carrier
 runs is 8 ps and that of the IM3 runs 0.4 ns, each chosen by a recorded comparison (doc/reltol.rst).
 The running-LO record takes 259,213 to 355,293 time points a corner and stays outside CI.
 
 Figures of the project's own that no row holds: the headroom table (doc/headroom.rst, `make headroom` on
-the extracted core of commit 7d6deda, not rerun on this landing's circuits, whose changes are at the LO
-buffers and the quad's junctions) keeps every stacked device at least 47.3 mV from saturation at the ±400 mV instants at
+the extracted core of commit 7d6deda, not rerun since, neither after the LO buffers were drawn nor with
+every block drawn) keeps every stacked device at least 47.3 mV from saturation at the ±400 mV instants at
 every corner; the least, a doublet tail at slow_hot, is under the 50 mV aim since the filter's DC gain rose
 to 1.02 with its impedance (doc/failures.rst). The crossings of the specification's ranges outside the
 locked corners are in doc/crossed_corners.rst. At ff, 1.62 V and 125 C ota2's cascodes reach 37.7 mV and
@@ -126,7 +130,8 @@ the doublet tails 40.1 mV there, which stands open in `signoff/pending`.
 
 The IM3 row holds the quad static; the channel is used with the LO running. `make im3-running CORNER=c`
 runs the specification's two tones through the running LO and reads IM3 on the RF output, the worse
-sideband. On commit a21a8b9's circuits (doublet, quad and LO buffers extracted):
+sideband. On commit a21a8b9's circuits (doublet, quad and LO buffers extracted; not run again with every
+block drawn):
 
 | corner | running LO | quad static | model |
 |---|---|---|---|
